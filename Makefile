@@ -1,0 +1,29 @@
+# nesaf build and test
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists ramp test clean
+
+all: netlists ramp
+
+netlists: $(NETLISTS)
+
+# xschem wants a writable ~/.xschem, and parallel runs need the in-memory undo
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $(@F) $< > $@.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; cat $@.log; rm -f $@; exit 1; }
+
+ramp: netlists
+	signoff sim signoff/nesaf.toml ramp --corner tt
+
+test: netlists
+	python3 -m pytest -q tests
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,95 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, working concrete cases through it by hand.
+Nothing was simulated at that stage. Each serious finding has a bench or test that covers it. The
+second table holds cases from a later reading of the plan.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. With a fixed IBIAS mirrored into the first-stage tails, A1 = gm R1 follows res_high_po and
+       gm/Id together, and the chain gain falls to about 13.6 at ff_hot.
+     - serious
+     - The V/R loop in ``nesaf_bias`` holds I_tail R1 at a fixed 0.45 V taken from VRB, VCM2 is a fixed
+       drop below VDD2, and the typical gains are set from the 85 C corners.
+     - ``chain`` at every corner, printing a1 and a2 apart; ``replica`` for the new loop's margin.
+   * - R2. A replica bench that breaks the loop with an L/C at the OTA output drives the 126 pfet gates
+       from the source and reads about 10 deg where the loop has far more.
+     - serious
+     - Each loop is opened at its OTA's input gate (ports RS/FS and RO/FB, tied in the core) with a
+       double-injection probe, every real load in place.
+     - ``replica`` at every corner, with a supply-ramp start-up.
+   * - R3. Sized by a plain Pelgrom constant, the first pairs and the comparator pair have far more
+       mismatch in the PDK than budgeted.
+     - serious
+     - ``scripts/budget.py`` evaluates the PDK's own mismatch expressions. First pairs 8/0.23,
+       comparator pair 3/0.15, loads 1.41 um wide or more.
+     - ``tests/test_budget.py`` (the PDK factor at known sizes); ``offset`` prints the parts
+       off1_mv, off2_mv and offc_mv beside the total.
+   * - R4. A 15-slice SPICE section can't use the drawn array, and a slow ramp over many comparators
+       would blow the CI time.
+     - serious
+     - ``offset`` takes the whole first array, second stages on the middle paths and one comparator,
+       with a bisection in one run. The ramp's run time is recorded.
+     - Run times of ``offset`` and ``ramp`` in the CI log and in the README.
+   * - R5. The 50 ohm sources compress the string, so the real T_63 lies inside its nominal value and
+       a chain biased at the nominal input measures a stage far from balance.
+     - serious
+     - ``chain`` finds each path's second-stage zero crossing by a DC sweep first and fails where
+       there is none.
+     - ``chain`` at T_1, T_32 and T_63.
+   * - R6. Thresholds for the model from the first array alone leave out a quarter of the offset
+       variance.
+     - moderate
+     - The sndr command sweeps the array with its second stages and adds each comparator's own
+       offset.
+     - Not built yet (pending: model and sndr).
+   * - R7. A 2 kohm string drops 13.7 mV in each source.
+     - minor
+     - 70 units of about 100 ohm (7.1 kohm), MIM decoupling at the ends and the centre.
+     - ``tap``, and the ladder's DC taps.
+   * - R8. Encoder timing depends on the TH window.
+     - minor
+     - The encoder's constraints use the window that the ramp bench measures.
+     - Rows ramp_th_valid and ramp_th_hold now; the flow's slack once the encoder exists.
+   * - R9. First and second stages shared a supply, so block power could not be split.
+     - minor
+     - Separate VDD1 and VDD2 pins.
+     - ``ramp`` prints p_pre1_mw and p_pre2_mw from their own sources.
+   * - R10. Open-ended dummies pull T_1 and T_63 inward by 2 to 3 mV.
+     - minor
+     - A termination resistor at each end of the averaging line.
+     - ``chain`` thresholds at T_1 and T_63.
+   * - R11. The first array had no power margin and the comparators none for the clock driver.
+     - minor
+     - 14.5 mW for the array and 180 fJ a decision.
+     - ``ramp`` power figures.
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TH read at the falling edge hides a slow comparator. If TH settles 3 ns after the edge at a
+       slow corner, the ramp still reads correct codes and the flow, told 1.5 ns, still shows slack,
+       but the encoder captures wrong data.
+     - serious
+     - The ramp bench measures the latest and the earliest TH change after the comparators' rising
+       clock edge at every corner, and two rows hold them to the window that the encoder's
+       constraints use (valid by 1.5 ns, held for 0.2 ns).
+     - Rows ramp_th_valid and ramp_th_hold.

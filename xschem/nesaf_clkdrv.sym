@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -10 60 -10 {}
+L 4 -60 120 60 120 {}
+L 4 -60 -10 -60 120 {}
+L 4 60 -10 60 120 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=VDDD dir=inout}
+L 4 -80 10 -60 10 {}
+T {VDDD} -55 4 0 0 0.2 0.2 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=VSS dir=inout}
+L 4 -80 30 -60 30 {}
+T {VSS} -55 24 0 0 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=CLK dir=in}
+L 4 -80 50 -60 50 {}
+T {CLK} -55 44 0 0 0.2 0.2 {}
+B 5 77.5 67.5 82.5 72.5 {name=CK dir=out}
+L 4 80 70 60 70 {}
+T {CK} 55 64 0 1 0.2 0.2 {}
+B 5 77.5 87.5 82.5 92.5 {name=CKB dir=out}
+L 4 80 90 60 90 {}
+T {CKB} 55 84 0 1 0.2 0.2 {}
+T {@symname} -50 125 0 0 0.25 0.25 {}
+T {@name} -50 -30 0 0 0.25 0.25 {}
