@@ -1,6 +1,6 @@
 * nesaf preamplifier chain at the thresholds T_1, T_32 and T_63
-.include ../spice/nesaf_pre1_array.spice
 .include ../spice/nesaf_core.spice
+.include core_nodeset.spice
 
 * supplies
 vdd1 VDD1 0 {vdd}
@@ -38,83 +38,113 @@ save v(xcore.O1P) v(xcore.O1N) v(xcore.Q1P) v(xcore.Q1N)
 + v(xcore.O32P) v(xcore.O32N) v(xcore.Q32P) v(xcore.Q32N)
 + v(xcore.O63P) v(xcore.O63N) v(xcore.Q63P) v(xcore.Q63N)
 
-* zero crossings of the second stage
-dc vdiff -0.50 -0.44 2m
-meas dc cross1 when v(xcore.Q1P)=v(xcore.Q1N)
-dc vdiff -0.03 0.03 2m
-meas dc cross32 when v(xcore.Q32P)=v(xcore.Q32N)
-dc vdiff 0.44 0.50 2m
-meas dc cross63 when v(xcore.Q63P)=v(xcore.Q63N)
+* Results go into variables, because plot numbers shift when an analysis needs gmin stepping.
+set gain = 1e9
+set bw_mhz = 1e9
+set a1 = 1e9
+set a2 = 1e9
+set m_tail1_mv = 1e9
+set m_in1_mv = 1e9
+set m_in2_mv = 1e9
+set m_tail2_mv = 1e9
+set m_load2_mv = 1e9
+set vcm2_low = 1e9
+set vcm2_high = -1e9
 
-* path T_1
-alter vdiff dc = dc1.cross1
-op
-let vcm2_1 = (v(xcore.Q1P) + v(xcore.Q1N)) / 2
-let m_tail1_1 = ((@m.xcore.xpre1.xs4.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm5.msky130_fd_pr__nfet_01v8[vdsat]) + (@m.xcore.xpre1.xs4.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm6.msky130_fd_pr__nfet_01v8[vdsat]) - abs((@m.xcore.xpre1.xs4.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm5.msky130_fd_pr__nfet_01v8[vdsat]) - (@m.xcore.xpre1.xs4.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm6.msky130_fd_pr__nfet_01v8[vdsat]))) / 2
-let m_in1_1 = ((@m.xcore.xpre1.xs4.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm1.msky130_fd_pr__nfet_01v8[vdsat]) + (@m.xcore.xpre1.xs4.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm2.msky130_fd_pr__nfet_01v8[vdsat]) - abs((@m.xcore.xpre1.xs4.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm1.msky130_fd_pr__nfet_01v8[vdsat]) - (@m.xcore.xpre1.xs4.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm2.msky130_fd_pr__nfet_01v8[vdsat]))) / 2
-let m_in1_1 = ((m_in1_1) + (((@m.xcore.xpre1.xs4.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm3.msky130_fd_pr__nfet_01v8[vdsat]) + (@m.xcore.xpre1.xs4.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm4.msky130_fd_pr__nfet_01v8[vdsat]) - abs((@m.xcore.xpre1.xs4.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm3.msky130_fd_pr__nfet_01v8[vdsat]) - (@m.xcore.xpre1.xs4.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm4.msky130_fd_pr__nfet_01v8[vdsat]))) / 2) - abs((m_in1_1) - (((@m.xcore.xpre1.xs4.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm3.msky130_fd_pr__nfet_01v8[vdsat]) + (@m.xcore.xpre1.xs4.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm4.msky130_fd_pr__nfet_01v8[vdsat]) - abs((@m.xcore.xpre1.xs4.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm3.msky130_fd_pr__nfet_01v8[vdsat]) - (@m.xcore.xpre1.xs4.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs4.xm4.msky130_fd_pr__nfet_01v8[vdsat]))) / 2))) / 2
-let m_in2_1 = ((@m.xcore.xpre2_1.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_1.xm1.msky130_fd_pr__nfet_01v8[vdsat]) + (@m.xcore.xpre2_1.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_1.xm2.msky130_fd_pr__nfet_01v8[vdsat]) - abs((@m.xcore.xpre2_1.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_1.xm1.msky130_fd_pr__nfet_01v8[vdsat]) - (@m.xcore.xpre2_1.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_1.xm2.msky130_fd_pr__nfet_01v8[vdsat]))) / 2
-let m_tail2_1 = @m.xcore.xpre2_1.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_1.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let m_load2_1 = ((@m.xcore.xpre2_1.xm4.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xpre2_1.xm4.msky130_fd_pr__pfet_01v8[vds]) + (@m.xcore.xpre2_1.xm5.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xpre2_1.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs((@m.xcore.xpre2_1.xm4.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xpre2_1.xm4.msky130_fd_pr__pfet_01v8[vds]) - (@m.xcore.xpre2_1.xm5.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xpre2_1.xm5.msky130_fd_pr__pfet_01v8[vds]))) / 2
-ac dec 20 1e6 10e9
-let chain = mag(v(xcore.Q1P) - v(xcore.Q1N))
-let first = mag(v(xcore.O1P) - v(xcore.O1N))
-meas ac gain_1 find chain at=1e6
-meas ac a1_1 find first at=1e6
-let edge = gain_1 / sqrt(2)
-meas ac bw_1 when chain=edge fall=1
+foreach path 1 32 63
+  * the path's threshold: second-stage zero crossing within 30 mV of nominal
+  let nominal = ($path - 32) * 15.625m
+  let lo = nominal - 30m
+  let hi = nominal + 30m
+  dc vdiff $&lo $&hi 2m
+  meas dc cross when v(xcore.Q{$path}P)=v(xcore.Q{$path}N)
+  set t{$path}_mv = "$&cross"
+  let threshold = cross
 
-* path T_32
-alter vdiff dc = dc2.cross32
-op
-let vcm2_32 = (v(xcore.Q32P) + v(xcore.Q32N)) / 2
-let m_tail1_32 = ((@m.xcore.xpre1.xs35.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm5.msky130_fd_pr__nfet_01v8[vdsat]) + (@m.xcore.xpre1.xs35.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm6.msky130_fd_pr__nfet_01v8[vdsat]) - abs((@m.xcore.xpre1.xs35.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm5.msky130_fd_pr__nfet_01v8[vdsat]) - (@m.xcore.xpre1.xs35.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm6.msky130_fd_pr__nfet_01v8[vdsat]))) / 2
-let m_in1_32 = ((@m.xcore.xpre1.xs35.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm1.msky130_fd_pr__nfet_01v8[vdsat]) + (@m.xcore.xpre1.xs35.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm2.msky130_fd_pr__nfet_01v8[vdsat]) - abs((@m.xcore.xpre1.xs35.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm1.msky130_fd_pr__nfet_01v8[vdsat]) - (@m.xcore.xpre1.xs35.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm2.msky130_fd_pr__nfet_01v8[vdsat]))) / 2
-let m_in1_32 = ((m_in1_32) + (((@m.xcore.xpre1.xs35.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm3.msky130_fd_pr__nfet_01v8[vdsat]) + (@m.xcore.xpre1.xs35.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm4.msky130_fd_pr__nfet_01v8[vdsat]) - abs((@m.xcore.xpre1.xs35.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm3.msky130_fd_pr__nfet_01v8[vdsat]) - (@m.xcore.xpre1.xs35.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm4.msky130_fd_pr__nfet_01v8[vdsat]))) / 2) - abs((m_in1_32) - (((@m.xcore.xpre1.xs35.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm3.msky130_fd_pr__nfet_01v8[vdsat]) + (@m.xcore.xpre1.xs35.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm4.msky130_fd_pr__nfet_01v8[vdsat]) - abs((@m.xcore.xpre1.xs35.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm3.msky130_fd_pr__nfet_01v8[vdsat]) - (@m.xcore.xpre1.xs35.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs35.xm4.msky130_fd_pr__nfet_01v8[vdsat]))) / 2))) / 2
-let m_in2_32 = ((@m.xcore.xpre2_32.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_32.xm1.msky130_fd_pr__nfet_01v8[vdsat]) + (@m.xcore.xpre2_32.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_32.xm2.msky130_fd_pr__nfet_01v8[vdsat]) - abs((@m.xcore.xpre2_32.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_32.xm1.msky130_fd_pr__nfet_01v8[vdsat]) - (@m.xcore.xpre2_32.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_32.xm2.msky130_fd_pr__nfet_01v8[vdsat]))) / 2
-let m_tail2_32 = @m.xcore.xpre2_32.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_32.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let m_load2_32 = ((@m.xcore.xpre2_32.xm4.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xpre2_32.xm4.msky130_fd_pr__pfet_01v8[vds]) + (@m.xcore.xpre2_32.xm5.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xpre2_32.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs((@m.xcore.xpre2_32.xm4.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xpre2_32.xm4.msky130_fd_pr__pfet_01v8[vds]) - (@m.xcore.xpre2_32.xm5.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xpre2_32.xm5.msky130_fd_pr__pfet_01v8[vds]))) / 2
-ac dec 20 1e6 10e9
-let chain = mag(v(xcore.Q32P) - v(xcore.Q32N))
-let first = mag(v(xcore.O32P) - v(xcore.O32N))
-meas ac gain_32 find chain at=1e6
-meas ac a1_32 find first at=1e6
-let edge = gain_32 / sqrt(2)
-meas ac bw_32 when chain=edge fall=1
+  * bias point at the threshold
+  alter vdiff dc = $&threshold
+  op
+  let slice = $path + 3
+  set slice = "$&slice"
+  let vcm2_path = (v(xcore.Q{$path}P) + v(xcore.Q{$path}N)) / 2
+  if vcm2_path lt $vcm2_low
+    set vcm2_low = "$&vcm2_path"
+  end
+  if vcm2_path gt $vcm2_high
+    set vcm2_high = "$&vcm2_path"
+  end
 
-* path T_63
-alter vdiff dc = dc3.cross63
-op
-let vcm2_63 = (v(xcore.Q63P) + v(xcore.Q63N)) / 2
-let m_tail1_63 = ((@m.xcore.xpre1.xs66.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm5.msky130_fd_pr__nfet_01v8[vdsat]) + (@m.xcore.xpre1.xs66.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm6.msky130_fd_pr__nfet_01v8[vdsat]) - abs((@m.xcore.xpre1.xs66.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm5.msky130_fd_pr__nfet_01v8[vdsat]) - (@m.xcore.xpre1.xs66.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm6.msky130_fd_pr__nfet_01v8[vdsat]))) / 2
-let m_in1_63 = ((@m.xcore.xpre1.xs66.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm1.msky130_fd_pr__nfet_01v8[vdsat]) + (@m.xcore.xpre1.xs66.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm2.msky130_fd_pr__nfet_01v8[vdsat]) - abs((@m.xcore.xpre1.xs66.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm1.msky130_fd_pr__nfet_01v8[vdsat]) - (@m.xcore.xpre1.xs66.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm2.msky130_fd_pr__nfet_01v8[vdsat]))) / 2
-let m_in1_63 = ((m_in1_63) + (((@m.xcore.xpre1.xs66.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm3.msky130_fd_pr__nfet_01v8[vdsat]) + (@m.xcore.xpre1.xs66.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm4.msky130_fd_pr__nfet_01v8[vdsat]) - abs((@m.xcore.xpre1.xs66.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm3.msky130_fd_pr__nfet_01v8[vdsat]) - (@m.xcore.xpre1.xs66.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm4.msky130_fd_pr__nfet_01v8[vdsat]))) / 2) - abs((m_in1_63) - (((@m.xcore.xpre1.xs66.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm3.msky130_fd_pr__nfet_01v8[vdsat]) + (@m.xcore.xpre1.xs66.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm4.msky130_fd_pr__nfet_01v8[vdsat]) - abs((@m.xcore.xpre1.xs66.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm3.msky130_fd_pr__nfet_01v8[vdsat]) - (@m.xcore.xpre1.xs66.xm4.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs66.xm4.msky130_fd_pr__nfet_01v8[vdsat]))) / 2))) / 2
-let m_in2_63 = ((@m.xcore.xpre2_63.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_63.xm1.msky130_fd_pr__nfet_01v8[vdsat]) + (@m.xcore.xpre2_63.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_63.xm2.msky130_fd_pr__nfet_01v8[vdsat]) - abs((@m.xcore.xpre2_63.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_63.xm1.msky130_fd_pr__nfet_01v8[vdsat]) - (@m.xcore.xpre2_63.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_63.xm2.msky130_fd_pr__nfet_01v8[vdsat]))) / 2
-let m_tail2_63 = @m.xcore.xpre2_63.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_63.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-let m_load2_63 = ((@m.xcore.xpre2_63.xm4.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xpre2_63.xm4.msky130_fd_pr__pfet_01v8[vds]) + (@m.xcore.xpre2_63.xm5.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xpre2_63.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs((@m.xcore.xpre2_63.xm4.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xpre2_63.xm4.msky130_fd_pr__pfet_01v8[vds]) - (@m.xcore.xpre2_63.xm5.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xpre2_63.xm5.msky130_fd_pr__pfet_01v8[vds]))) / 2
-ac dec 20 1e6 10e9
-let chain = mag(v(xcore.Q63P) - v(xcore.Q63N))
-let first = mag(v(xcore.O63P) - v(xcore.O63N))
-meas ac gain_63 find chain at=1e6
-meas ac a1_63 find first at=1e6
-let edge = gain_63 / sqrt(2)
-meas ac bw_63 when chain=edge fall=1
+  * headroom: vds - vdsat of each device (vdsat - vds for the pfet loads)
+  foreach device xm5 xm6
+    let margin = 1000 * (@m.xcore.xpre1.xs{$slice}.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs{$slice}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+    if margin lt $m_tail1_mv
+      set m_tail1_mv = "$&margin"
+    end
+  end
+  foreach device xm1 xm2 xm3 xm4
+    let margin = 1000 * (@m.xcore.xpre1.xs{$slice}.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs{$slice}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+    if margin lt $m_in1_mv
+      set m_in1_mv = "$&margin"
+    end
+  end
+  foreach device xm1 xm2
+    let margin = 1000 * (@m.xcore.xpre2_{$path}.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_{$path}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+    if margin lt $m_in2_mv
+      set m_in2_mv = "$&margin"
+    end
+  end
+  foreach device xm3
+    let margin = 1000 * (@m.xcore.xpre2_{$path}.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre2_{$path}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+    if margin lt $m_tail2_mv
+      set m_tail2_mv = "$&margin"
+    end
+  end
+  foreach device xm4 xm5
+    let margin = 1000 * (@m.xcore.xpre2_{$path}.{$device}.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xpre2_{$path}.{$device}.msky130_fd_pr__pfet_01v8[vds])
+    if margin lt $m_load2_mv
+      set m_load2_mv = "$&margin"
+    end
+  end
+
+  * small-signal gain and bandwidth there
+  ac dec 20 1e6 10e9
+  let chain = mag(v(xcore.Q{$path}P) - v(xcore.Q{$path}N))
+  let first = mag(v(xcore.O{$path}P) - v(xcore.O{$path}N))
+  meas ac gain_path find chain at=1e6
+  meas ac a1_path find first at=1e6
+  let edge = gain_path / sqrt(2)
+  meas ac bw_path when chain=edge fall=1
+  let a2_path = gain_path / a1_path
+  let bw_path = bw_path / 1e6
+  if gain_path lt $gain
+    set gain = "$&gain_path"
+  end
+  if bw_path lt $bw_mhz
+    set bw_mhz = "$&bw_path"
+  end
+  if a1_path lt $a1
+    set a1 = "$&a1_path"
+  end
+  if a2_path lt $a2
+    set a2 = "$&a2_path"
+  end
+end
 
 * worst of the three paths
-let gain = ((ac1.gain_1) + (((ac2.gain_32) + (ac3.gain_63) - abs((ac2.gain_32) - (ac3.gain_63))) / 2) - abs((ac1.gain_1) - (((ac2.gain_32) + (ac3.gain_63) - abs((ac2.gain_32) - (ac3.gain_63))) / 2))) / 2
-let bw_mhz = ((ac1.bw_1) + (((ac2.bw_32) + (ac3.bw_63) - abs((ac2.bw_32) - (ac3.bw_63))) / 2) - abs((ac1.bw_1) - (((ac2.bw_32) + (ac3.bw_63) - abs((ac2.bw_32) - (ac3.bw_63))) / 2))) / 2 / 1e6
-let a1 = ((ac1.a1_1) + (((ac2.a1_32) + (ac3.a1_63) - abs((ac2.a1_32) - (ac3.a1_63))) / 2) - abs((ac1.a1_1) - (((ac2.a1_32) + (ac3.a1_63) - abs((ac2.a1_32) - (ac3.a1_63))) / 2))) / 2
-let a2 = ((ac1.gain_1 / ac1.a1_1) + (((ac2.gain_32 / ac2.a1_32) + (ac3.gain_63 / ac3.a1_63) - abs((ac2.gain_32 / ac2.a1_32) - (ac3.gain_63 / ac3.a1_63))) / 2) - abs((ac1.gain_1 / ac1.a1_1) - (((ac2.gain_32 / ac2.a1_32) + (ac3.gain_63 / ac3.a1_63) - abs((ac2.gain_32 / ac2.a1_32) - (ac3.gain_63 / ac3.a1_63))) / 2))) / 2
-let vcm2 = op2.vcm2_32
-let t1_mv = dc1.cross1 * 1000
-let t32_mv = dc2.cross32 * 1000
-let t63_mv = dc3.cross63 * 1000
-let vcm2_spread_mv = 1000 * (((op1.vcm2_1) + (((op2.vcm2_32) + (op3.vcm2_63) + abs((op2.vcm2_32) - (op3.vcm2_63))) / 2) + abs((op1.vcm2_1) - (((op2.vcm2_32) + (op3.vcm2_63) + abs((op2.vcm2_32) - (op3.vcm2_63))) / 2))) / 2 - ((op1.vcm2_1) + (((op2.vcm2_32) + (op3.vcm2_63) - abs((op2.vcm2_32) - (op3.vcm2_63))) / 2) - abs((op1.vcm2_1) - (((op2.vcm2_32) + (op3.vcm2_63) - abs((op2.vcm2_32) - (op3.vcm2_63))) / 2))) / 2)
-let m_tail1_mv = 1000 * ((op1.m_tail1_1) + (((op2.m_tail1_32) + (op3.m_tail1_63) - abs((op2.m_tail1_32) - (op3.m_tail1_63))) / 2) - abs((op1.m_tail1_1) - (((op2.m_tail1_32) + (op3.m_tail1_63) - abs((op2.m_tail1_32) - (op3.m_tail1_63))) / 2))) / 2
-let m_in1_mv = 1000 * ((op1.m_in1_1) + (((op2.m_in1_32) + (op3.m_in1_63) - abs((op2.m_in1_32) - (op3.m_in1_63))) / 2) - abs((op1.m_in1_1) - (((op2.m_in1_32) + (op3.m_in1_63) - abs((op2.m_in1_32) - (op3.m_in1_63))) / 2))) / 2
-let m_in2_mv = 1000 * ((op1.m_in2_1) + (((op2.m_in2_32) + (op3.m_in2_63) - abs((op2.m_in2_32) - (op3.m_in2_63))) / 2) - abs((op1.m_in2_1) - (((op2.m_in2_32) + (op3.m_in2_63) - abs((op2.m_in2_32) - (op3.m_in2_63))) / 2))) / 2
-let m_tail2_mv = 1000 * ((op1.m_tail2_1) + (((op2.m_tail2_32) + (op3.m_tail2_63) - abs((op2.m_tail2_32) - (op3.m_tail2_63))) / 2) - abs((op1.m_tail2_1) - (((op2.m_tail2_32) + (op3.m_tail2_63) - abs((op2.m_tail2_32) - (op3.m_tail2_63))) / 2))) / 2
-let m_load2_mv = 1000 * ((op1.m_load2_1) + (((op2.m_load2_32) + (op3.m_load2_63) - abs((op2.m_load2_32) - (op3.m_load2_63))) / 2) - abs((op1.m_load2_1) - (((op2.m_load2_32) + (op3.m_load2_63) - abs((op2.m_load2_32) - (op3.m_load2_63))) / 2))) / 2
+let gain = $gain
+let bw_mhz = $bw_mhz
+let a1 = $a1
+let a2 = $a2
+let vcm2 = ($vcm2_high + $vcm2_low) / 2
+let vcm2_spread_mv = ($vcm2_high - $vcm2_low) * 1000
+let t1_mv = $t1_mv * 1000
+let t32_mv = $t32_mv * 1000
+let t63_mv = $t63_mv * 1000
+let m_tail1_mv = $m_tail1_mv
+let m_in1_mv = $m_in1_mv
+let m_in2_mv = $m_in2_mv
+let m_tail2_mv = $m_tail2_mv
+let m_load2_mv = $m_load2_mv
 print gain bw_mhz a1 a2 vcm2 vcm2_spread_mv t1_mv t32_mv t63_mv
 print m_tail1_mv m_in1_mv m_in2_mv m_tail2_mv m_load2_mv
 .endc

@@ -2,6 +2,8 @@
 .param mc_mm_switch=1
 .param vcm=1.2 vdset=0
 
+.include ../spice/nesaf_pre1_array.spice
+
 * supplies
 vvdd1 vdd1 0 {vdd}
 vvdd2 vdd2 0 {vdd}
@@ -61,11 +63,14 @@ xcomp vddd 0 q32p q32n ck ckb th nesaf_comp
 xflop clkn th 0 0 vddd vddd q sky130_fd_sc_hd__dfxtp_1
 vclkn clkn 0 0
 
+* the output latch starts from TH low, not from its metastable point
+.nodeset v(xcomp.q)=0 v(xcomp.qb)=1.7
+
 .control
 save o32p o32n q32p q32n th vddd
 
 * DC zero crossings of the first and second stage on path 32
-dc vd -40m 40m 0.2m
+dc vd -40m 40m 0.5m
 let first = v(o32p) - v(o32n)
 let second = v(q32p) - v(q32n)
 meas dc off1 when first=0
@@ -74,38 +79,38 @@ let off1_mv = off1 * 1000
 let off2_mv = (off12 - off1) * 1000
 print off1_mv off2_mv
 
-* bisection of the decision at the second rising edge, read at the falling edge after it
-let low = -32m
-let high = 32m
-let step = 0
-let limit = 12
-while step < limit
-  if step = 0
-    let vin = low
+* Bisection of the decision at the second rising edge, read at the falling edge after it.
+* Its state lives in variables, because each transient makes a new current plot.
+set off12 = "$&off12"
+set low = -0.032
+set high = 0.032
+foreach step 0 1 2 3 4 5 6 7 8 9 10 11
+  if $step = 0
+    set vin = $low
   else
-    if step = 1
-      let vin = high
+    if $step = 1
+      set vin = $high
     else
-      let vin = (low + high) / 2
+      let middle = ($low + $high) / 2
+      set vin = "$&middle"
     end
   end
-  alterparam vdset = $&vin
+  alterparam vdset = $vin
   reset
   tran 20p 16.2n
   meas tran vth find v(th) at=15.9n
   meas tran vsupply find v(vddd) at=15.9n
-  let decision = vth > vsupply / 2
-  echo bisect $&step $&vin $&decision
-  if step > 1
+  let decision = vth gt vsupply / 2
+  echo bisect $step $vin $&decision
+  if $step gt 1
     if decision
-      let high = vin
+      set high = $vin
     else
-      let low = vin
+      set low = $vin
     end
   end
-  let offc_mv = ((low + high) / 2 - off12) * 1000
-  let step = step + 1
 end
+let offc_mv = (($low + $high) / 2 - $off12) * 1000
 print offc_mv
 .endc
 .end

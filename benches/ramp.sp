@@ -51,12 +51,12 @@ save xcore.ck v(vdd1) v(vdd2) v(vddd) v(vrt_s) v(vrb_s) v(ib_s)
 + th41 th42 th43 th44 th45 th46 th47 th48 th49 th50 th51 th52 th53 th54 th55 th56 th57 th58 th59
 + th60 th61 th62 th63
 
-* 10 ps keeps the TH edges within the timing window's resolution
-tran 10p 1045n 0 10p
+* 50 ps bounds the step between clock edges; the edges themselves take smaller steps
+tran 20p 1045n 0 50p
 
 let ck = v(xcore.ck)
 let k = 1
-while k <= 63
+while k le 63
   let th{$&k} = v(th{$&k})
   let k = k + 1
 end

@@ -156,7 +156,7 @@ meas tran nb1_settle when nb1_error=0.01 cross=last
 meas tran pb2_settle when pb2_error=0.01 cross=last
 meas tran nb1_late max nb1_error from=5u to=6u
 meas tran pb2_late max pb2_error from=5u to=6u
-if nb1_late > 0.005 or pb2_late > 0.005
+if nb1_late gt 0.005 or pb2_late gt 0.005
   echo "start-up: NB1 or PB2 still moving at 5 to 6 us"
   let start_ns = not_settled
 end

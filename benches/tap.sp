@@ -1,6 +1,7 @@
 * nesaf tap: ladder tap error at the decision instants after a full-scale step, clock running
 .include ../spice/nesaf_core.spice
 .include th_load.spice
+.include core_nodeset.spice
 
 .param period=8n vcm=1.2 clocked=1
 * steps 4 ns ahead of the fifth and tenth decisions
@@ -43,44 +44,47 @@ xload vddd 0 clkn th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 t
 .control
 save vrt vrb vddd xcore.ck
 let k = 1
-while k <= 69
+while k le 69
   save xcore.tap$&k
   let k = k + 1
 end
 
+* DC values: taps 1 to 69, then VRT (70) and VRB (71), kept in the operating point's plot
 op
+set dcplot = $curplot
+let dcvalue = vector(72)
 let k = 1
-while k <= 69
-  let dc$&k = v(xcore.tap$&k)
+while k le 69
+  let dcvalue[k] = v(xcore.tap$&k)
   let k = k + 1
 end
-let dcvrt = v(vrt)
-let dcvrb = v(vrb)
+let dcvalue[70] = v(vrt)
+let dcvalue[71] = v(vrb)
 
-tran 10p 110n 0 10p
+tran 20p 110n 0 50p
 let worst = 0
 foreach first 5 10
   let n = 0
-  while n < 4
+  while n lt 4
     let edge = $first + n
     meas tran instant when v(xcore.ck)=v(vddd)/2 rise=$&edge
     let k = 1
-    while k <= 69
+    while k le 69
       meas tran tapv find v(xcore.tap$&k) at=$&instant
-      let deviation = abs(tapv - dc$&k)
-      if deviation > worst
+      let deviation = abs(tapv - {$dcplot}.dcvalue[$&k])
+      if deviation gt worst
         let worst = deviation
       end
       let k = k + 1
     end
     meas tran endv find v(vrt) at=$&instant
-    let deviation = abs(endv - dcvrt)
-    if deviation > worst
+    let deviation = abs(endv - {$dcplot}.dcvalue[70])
+    if deviation gt worst
       let worst = deviation
     end
     meas tran endv find v(vrb) at=$&instant
-    let deviation = abs(endv - dcvrb)
-    if deviation > worst
+    let deviation = abs(endv - {$dcplot}.dcvalue[71])
+    if deviation gt worst
       let worst = deviation
     end
     let n = n + 1
