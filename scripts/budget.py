@@ -4,22 +4,22 @@
 import math
 import sys
 
-# Planned sizes and gains at tt; update as the circuits settle. Pairs are (W, L) in um, the
-# first stage's load is (w in um, ohms), load_drop is V_D1 in volts, and the gm ratio is the
-# second stage's pfet load gm over its pair's gm.
+# Sizes of the schematics and gains at tt (chain bench). Pairs are (W, L) in um, the first
+# stage's load is (w in um, ohms), load_drop is V_D1 in volts, and the gm ratio is the second
+# stage's pfet load gm over its pair's gm. The pfet carries about 4 uA of each side's 29 uA,
+# the res_high_po load the rest.
 PLAN = {
-    "a1": 3.5,
-    "a2": 6.8,
+    "a1": 3.4,
+    "a2": 7.0,
     "averaging": 2.8,
     "load_drop": 0.45,
     "pre1_pair": (8.0, 0.23),
     "pre1_load": (1.41, 8000.0),
-    "pre2_pair": (6.0, 0.5),
-    "pre2_load": (4.0, 0.5),
-    "pre2_load_gm_ratio": 0.4,
+    "pre2_pair": (4.0, 0.3),
+    "pre2_load": (2.0, 1.0),
+    "pre2_load_gm_ratio": 0.15,
     "comp_pair": (3.0, 0.15),
 }
-# The second stage's sizes and gm ratio are first estimates until its schematic exists.
 
 LIMIT_MV = 4.0
 SHARES = {"first": 12 / 16, "second": 3 / 16, "comparator": 1 / 16}

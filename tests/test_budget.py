@@ -43,8 +43,17 @@ def test_res_high_po(monkeypatch):
                                                                    / resistance, rel=1e-9)
 
 
-def test_planned_budget():
-    terms = budget.budget()
+# a fixed plan, so that the known answers below do not move with the schematics' sizes
+KNOWN_PLAN = {
+    "a1": 3.5, "a2": 6.8, "averaging": 2.8, "load_drop": 0.45,
+    "pre1_pair": (8.0, 0.23), "pre1_load": (1.41, 8000.0),
+    "pre2_pair": (6.0, 0.5), "pre2_load": (4.0, 0.5), "pre2_load_gm_ratio": 0.4,
+    "comp_pair": (3.0, 0.15),
+}
+
+
+def test_known_budget():
+    terms = budget.budget(KNOWN_PLAN)
     assert terms["sigma_c"] * 1e3 == pytest.approx(11.8, abs=0.05)
     assert terms["pre1_pairs"] * 1e3 == pytest.approx(6.44, abs=0.01)
     assert terms["sigma1"] * 1e3 == pytest.approx(2.311, abs=0.005)
@@ -63,7 +72,7 @@ def test_allowances():
 
 
 def test_over_budget_is_caught():
-    plan = dict(budget.PLAN, averaging=1.0)
+    plan = dict(KNOWN_PLAN, averaging=1.0)
     assert budget.budget(plan)["sigma_total"] * 1e3 > budget.LIMIT_MV
 
 
@@ -75,7 +84,9 @@ def test_command_prints_every_share():
     for name in ("share1_mv", "share2_mv", "share_c_mv", "sigma_total_mv", "allow1_mv", "allow2_mv",
                  "allow_c_mv"):
         float(figures[name])
-    assert float(figures["sigma_total_mv"]) == pytest.approx(2.615, abs=0.005)
+    shares = [float(figures[name]) for name in ("share1_mv", "share2_mv", "share_c_mv")]
+    assert float(figures["sigma_total_mv"]) == pytest.approx(math.sqrt(sum(x * x for x in shares)), rel=2e-3)
+    assert float(figures["sigma_total_mv"]) <= budget.LIMIT_MV
 
 
 # The constants in budget.py against the kit's continuous models, which signoff simulates with

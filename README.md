@@ -1,0 +1,113 @@
+# nesaf
+
+nesaf is a 6-bit, 125 MS/s flash ADC on SKY130 for the baseband of a WLAN receiver. A single
+res_high_po string gives both polarities of every threshold, so the differential input needs no
+track-and-hold. Two averaged preamplifier stages amplify each threshold crossing before 63
+double-tail comparators decide on the rising clock edge. The headline figure is an untrimmed
+comparator-path offset sigma of at most 4 mV (0.26 LSB) with no missing codes at every corner.
+
+The design follows the averaged two-stage flash of "Design of a CMOS High-Speed 8-bit 100MS/S ADC
+core" (ESA-ESTEC GSTP presentation), in particular its sections "Measurement analysis" and
+"Redesign", which trace that converter's missing codes to the second stage's output common mode.
+Here the second stage's common mode is set by replica bias, and the first stage's tail current by
+a V/R loop, so both stages keep their gain and headroom over process, supply and temperature.
+
+## Block diagram
+
+```
+  VINP, VINN (1.2 V common mode, 1.0 V p-p differential)
+      |
+      v
+  +----------------+   O1..O63    +-------------+   Q1..Q63   +------------------+   TH1..TH63
+  | nesaf_pre1     |------------->| nesaf_pre2  |------------>| nesaf_comp       |------------>
+  | 71 slices,     |              | 63 stages   |             | 63 double-tail   |
+  | averaged       |              |             |             | comparators with |
+  +----------------+              +-------------+             | SR output latch  |
+      ^ taps t(-35..35)   ^ NB1        ^ PB2, NB2             +------------------+
+      |                   |            |                               ^ CK, CKB
+  +----------------+  +------------+  +--------------+        +------------------+
+  | nesaf_ladder   |  | nesaf_bias |  | nesaf_cmbias |        | nesaf_clkdrv     |<-- CLK
+  | 70 x ~100 ohm  |  | IBIAS, V/R |  | replica and  |        +------------------+
+  +----------------+  | loop       |  | OTA          |
+    ^ VRT     ^ VRB   +------------+  +--------------+
+```
+
+The code is the number of ones in TH[63:1]. Comparator k trips at (k - 32) LSB, and one LSB is
+15.625 mV.
+
+## Cells and supplies
+
+| Cell | Source | Contents | Supply |
+|---|---|---|---|
+| `nesaf_ladder` | xschem | 70 res_high_po units of about 101 ohm, MIM capacitors at VRB, the centre tap and VRT | VRT, VRB |
+| `nesaf_pre1` | xschem | one slice: two 8/0.23 nfet pairs with crossed drains, two tails, two res_high_po loads, averaging resistors | VDD1 |
+| `nesaf_pre1_array` | SPICE | 71 slices (four dummies at each end), ends of the averaging line cross-connected | VDD1 |
+| `nesaf_pre2` | xschem | 4/0.3 nfet pair, pfet and res_high_po loads, output common mode from PB2 | VDD2 |
+| `nesaf_cmbias` | xschem | replica second stage and the OTA that drives PB2 | VDD2 |
+| `nesaf_bias` | xschem | IBIAS diode, V/R loop (I_tail R1 held at a fixed fraction of VRB), mirror lines, reference drops | VDD1, VDD2 |
+| `nesaf_comp` | xschem | double-tail comparator, 3/0.15 input pair, SR output latch | VDDD |
+| `nesaf_clkdrv` | xschem | tapered inverters, CLK to CK and CKB | VDDD |
+| `nesaf_core` | SPICE | all of the above | |
+
+The core's ports are `VDD1 VDD2 VDDD VSS VINP VINN VRT VRB CLK IBIAS TH1 ... TH63`. VRT and VRB
+are 1.47344 V and 0.92656 V, IBIAS is 100 uA into the core, and CLK is 125 MHz with a 50 % duty
+cycle. The comparators reset while CLK is low and decide on its rising edge.
+
+## Results
+
+All figures below come from the schematics (junction areas and estimated wire loads), simulated
+by `signoff sim signoff/nesaf.toml BENCH --corner tt` on this machine. No block is drawn yet, so
+no figure comes from an extracted layout, and the model and the encoder are not built.
+
+| Row | Limit | Figure (tt, schematic) | Run |
+|---|---|---|---|
+| missing codes on the 128-cycle ramp | 0 | 0 (64 codes seen) | ramp, tt |
+| bubbles | 0 | 0 | ramp, tt |
+| falls in the count of ones | 0 | 0 | ramp, tt |
+| power, whole converter | at most 50 mW | 22.9 mW | ramp, tt |
+| first array (VDD1) | budget 16 mW | 14.5 mW | ramp, tt |
+| second stage and bias (VDD2) | budget 6 mW | 6.97 mW (over) | ramp, tt |
+| comparators and clock (VDDD) | budget 2 mW | 1.26 mW | ramp, tt |
+| ladder | budget 1 mW | 0.042 mW | ramp, tt |
+| latest TH change after CK | at most 1.5 ns | 0.33 ns | ramp, tt |
+| earliest TH change after CK | at least 0.2 ns | 0.23 ns | ramp, tt |
+| chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 23.4 (A1 = 3.31) | chain, tt |
+| chain bandwidth | at least 250 MHz | 293 MHz | chain, tt |
+| ladder tap error after a full-scale step | at most 3.9 mV | 0.029 mV | tap, tt |
+| bias loops' phase margin, worse of the two | at least 60 deg | 66.4 deg | replica, tt |
+
+The other corners, the offset sigma over 30 samples and every row not met are in
+`signoff/pending`, which CI prints. The typical ramp takes 26 minutes on one core
+(`signoff sim signoff/nesaf.toml ramp --corner tt`, 50 ps maximum step), and it is the longest
+single run of CI.
+
+## Building and testing
+
+The project needs the `signoff` command, the project's sign-off, installed on this machine with
+ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the xschem cells into `build/netlist` and runs the typical ramp |
+| `make test` | runs the pytest tests of `scripts/`, then `signoff run` on every configuration in `signoff/` |
+| `.ci/run` | installs what the tests use, runs `make test` and prints `signoff/pending` |
+
+`signoff/nesaf.limits.toml` is the locked specification and is never edited here.
+`signoff/nesaf.toml` includes it and adds the cells, the benches and the project's own rows.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells with their symbols |
+| `spice/` | `nesaf_pre1_array.spice` and `nesaf_core.spice` |
+| `benches/` | ngspice decks: ramp, offset, chain, tap, replica, and the comparator's own bench |
+| `scripts/` | measurement code (ramp and offset post-processing), the offset budget, netlist generators |
+| `tests/` | pytest tests of the scripts; inputs in `tests/cases` |
+| `doc/` | `design_review.rst`, `failures.md` |
+
+Generated files say so in their first line and name their generator: `scripts/gen_core.py` writes
+`spice/nesaf_core.spice`, `benches/th_load.spice` and `benches/core_nodeset.spice`,
+`scripts/gen_ladder_sch.py` the ladder's schematic, and `scripts/chain_cells.py` the chain's
+schematics and `spice/nesaf_pre1_array.spice`.

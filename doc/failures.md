@@ -1,0 +1,43 @@
+# Design failures
+
+Each entry is a failure met while building the converter, with its cause and the fix. Figures
+name the run that showed them.
+
+## Output latches at their metastable point in DC
+
+The first operating point of the whole core (ramp, tt) drew 4.3 mA from VDDD with the clock
+stopped. In every comparator the SR latch had settled at its metastable point (Q and QB at
+0.88 V), so the output inverters conducted. The latch holds its state through reset, so DC has
+no reason to pick a side, and Newton needed gmin stepping at every point of the chain bench's
+DC sweeps. The benches that instantiate the core now include `benches/core_nodeset.spice`,
+which starts every latch with TH low. The transient is unaffected, because the first decision
+sets every latch.
+
+## Results lost between analyses
+
+The chain bench read its per-path gains from plots by number (ac1, ac2, ...). When a DC point
+needed gmin stepping, ngspice made extra plots, the numbers moved, and the bench failed at tt
+with "vector ac1.gain_1 is not available". The tap bench had the same fault with its DC tap
+values and still printed tap_err_mv = 0, which signoff rejected because the run had errors.
+The chain bench now keeps its results in control variables, and the tap bench reads its DC
+values from the operating point's plot by the name held in `curplot`.
+
+## Comparison operators in control blocks
+
+In an ngspice control block, `>` and `<` redirect output. `let decision = vth > vsupply / 2` in
+the offset bench redirected the rest of the line and left the TH voltage in `decision`, which
+the bisection script then rejected as a decision of 5.8e-07. Every control block now uses
+`gt`, `lt`, `le` and `ge`.
+
+## Bisection state lost after each transient
+
+The offset bench kept its bisection bounds as vectors, which live in the current plot. The first
+transient made a new current plot, and the next step found no `step` or `vin`. The bounds are
+now control variables.
+
+## Ramp run time
+
+With a 10 ps maximum step the typical ramp was still running after 11 minutes and would not fit
+four corners into CI. The input ramp moves 7.8 mV a nanosecond and every clock edge is a
+breakpoint of its source, so a 50 ps maximum step between edges loses nothing that the
+decisions need. The typical ramp then took 26 minutes on one core.
