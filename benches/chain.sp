@@ -52,10 +52,11 @@ set vcm2_low = 1e9
 set vcm2_high = -1e9
 
 foreach path 1 32 63
-  * the path's threshold: second-stage zero crossing within 30 mV of nominal
+  * The path's threshold: the second stage's zero crossing within 16 mV of nominal. Each DC
+  * point of the whole core needs gmin stepping, so the window is kept short.
   let nominal = ($path - 32) * 15.625m
-  let lo = nominal - 30m
-  let hi = nominal + 30m
+  let lo = nominal - 16m
+  let hi = nominal + 16m
   dc vdiff $&lo $&hi 2m
   meas dc cross when v(xcore.Q{$path}P)=v(xcore.Q{$path}N)
   set t{$path}_mv = "$&cross"
@@ -74,7 +75,7 @@ foreach path 1 32 63
     set vcm2_high = "$&vcm2_path"
   end
 
-  * headroom: vds - vdsat of each device (vdsat - vds for the pfet loads)
+  * headroom: vds - vdsat of each device, as magnitudes for the pfet loads
   foreach device xm5 xm6
     let margin = 1000 * (@m.xcore.xpre1.xs{$slice}.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs{$slice}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
     if margin lt $m_tail1_mv
@@ -100,7 +101,7 @@ foreach path 1 32 63
     end
   end
   foreach device xm4 xm5
-    let margin = 1000 * (@m.xcore.xpre2_{$path}.{$device}.msky130_fd_pr__pfet_01v8[vdsat] - @m.xcore.xpre2_{$path}.{$device}.msky130_fd_pr__pfet_01v8[vds])
+    let margin = 1000 * (abs(@m.xcore.xpre2_{$path}.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xpre2_{$path}.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
     if margin lt $m_load2_mv
       set m_load2_mv = "$&margin"
     end

@@ -24,8 +24,7 @@ cinp inp 0 5f
 cinn inn 0 5f
 xdut vdut 0 inp inn ck ckb th nesaf_comp
 
-* TH into a flip-flop D pin clocked on the falling edge, plus a wire estimate
-cth th 0 20f
+* TH into a flip-flop D pin clocked on the falling edge; the cell holds TH's wire estimate
 vclkff clkffs 0 pulse({vddd} 0 1n 100p 100p 3.9n 8n)
 rclkff clkffs clkff 50
 xff clkff th 0 0 vff vff qff sky130_fd_sc_hd__dfxtp_1

@@ -139,8 +139,11 @@ def main(argv=None):
             if not folder:
                 raise PostError("no --raw given and SIGNOFF_DIR is not set")
             path = os.path.join(folder, "ramp.raw")
+        # The logic threshold follows the corner's vddd, so a missing value must stop the run.
+        if "SIGNOFF_VDDD" not in os.environ:
+            raise PostError("SIGNOFF_VDDD is not set, so the logic threshold is unknown")
         try:
-            vddd = float(os.environ.get("SIGNOFF_VDDD", "1.8"))
+            vddd = float(os.environ["SIGNOFF_VDDD"])
         except ValueError:
             raise PostError(f"SIGNOFF_VDDD is {os.environ['SIGNOFF_VDDD']!r}, not a voltage") from None
         if not 0.5 < vddd < 5:

@@ -43,7 +43,9 @@ def run(folder=None, arguments=("--samples", "5"), environment=None):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     if folder is not None:
         env["SIGNOFF_DIR"] = str(folder)
+    env["SIGNOFF_VDDD"] = "1.8"
     env.update(environment or {})
+    env = {key: value for key, value in env.items() if value is not None}
     result = subprocess.run([sys.executable, "scripts/ramp_post.py", *arguments], cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=120)
     figures = {}
@@ -90,7 +92,7 @@ def test_whole_command(tmp_path):
     assert "missing codes 1 3 6 7" in result.stderr
 
 
-def test_raw_option_and_default_supply(tmp_path):
+def test_raw_option(tmp_path):
     result, figures = run(arguments=("--raw", str(RAMP), "--samples", "5"),
                           environment={"SIGNOFF_VDDD": "1.8"})
     assert result.returncode == 0, result.stderr
@@ -243,3 +245,11 @@ def test_th_timing_late_in_first_cycle(late_first):
     result_late, result_early = ramp_post.th_timing(time, waves, 0.9, starts, ends)
     assert result_late == pytest.approx(7.005)
     assert result_early == pytest.approx(0.505)
+
+
+
+def test_missing_supply_fails(tmp_path):
+    result, figures = run(bench_folder(tmp_path), environment={"SIGNOFF_VDDD": None})
+    assert result.returncode != 0
+    assert "SIGNOFF_VDDD" in result.stderr
+    assert figures == {}

@@ -455,13 +455,13 @@ C {lab_pin.sym} 440 750 2 0 {name=l_440_750 lab=VDDD}
 T {1/0.15: NOR, series pair} 460 775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=M21
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -474,16 +474,16 @@ N 820 780 820 800 {lab=VSS}
 C {lab_pin.sym} 820 800 1 0 {name=l_820_800 lab=VSS}
 N 820 750 840 750 {lab=VSS}
 C {lab_pin.sym} 840 750 2 0 {name=l_840_750 lab=VSS}
-T {0.84/0.15: drives a flip-flop D pin and 20 fF of wire} 860 775 0 0 0.2 0.2 {}
+T {0.42/0.15: minimum, so that TH still holds 0.2 ns after CK at ff_hot} 860 775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=M22
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
-ad=0.4872
-pd=3.94
-as=0.4872
-ps=3.94
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -496,16 +496,16 @@ N 1220 720 1220 700 {lab=VDDD}
 C {lab_pin.sym} 1220 700 3 0 {name=l_1220_700 lab=VDDD}
 N 1220 750 1240 750 {lab=VDDD}
 C {lab_pin.sym} 1240 750 2 0 {name=l_1240_750 lab=VDDD}
-T {1.68/0.15} 1260 775 0 0 0.2 0.2 {}
+T {0.84/0.15} 1260 775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 750 0 0 {name=M23
 L=0.15
-W=0.84
+W=0.42
 nf=1
 mult=1
-ad=0.2436
-pd=2.26
-as=0.2436
-ps=2.26
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -521,13 +521,13 @@ C {lab_pin.sym} 1640 750 2 0 {name=l_1640_750 lab=VSS}
 T {dummy: loads Q as TH loads QB} 1660 775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 750 0 0 {name=M24
 L=0.15
-W=1.68
+W=0.84
 nf=1
 mult=1
-ad=0.4872
-pd=3.94
-as=0.4872
-ps=3.94
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -541,3 +541,11 @@ C {lab_pin.sym} 2020 700 3 0 {name=l_2020_700 lab=VDDD}
 N 2020 750 2040 750 {lab=VDDD}
 C {lab_pin.sym} 2040 750 2 0 {name=l_2040_750 lab=VDDD}
 T {dummy} 2060 775 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1000 0 0 {name=C1
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1200 970 0 0 {name=l_c1_th sig_type=std_logic lab=TH}
+C {lab_pin.sym} 1200 1030 0 0 {name=l_c1_vss sig_type=std_logic lab=VSS}
+T {estimate: TH route to the encoder's register, about 0.2 mm} 1240 1020 0 0 0.2 0.2 {}
