@@ -6,7 +6,7 @@ import sys
 
 # Sizes of the schematics and gains at tt (chain bench). Pairs are (W, L) in um, the first
 # stage's load is (w in um, ohms), load_drop is V_D1 in volts, and the gm ratio is the second
-# stage's pfet load gm over its pair's gm. The pfet carries about 4 uA of each side's 29 uA,
+# stage's pfet load gm over its pair's gm. The pfet carries about 5 uA of each side's 36 uA,
 # the res_high_po load the rest.
 PLAN = {
     "a1": 3.4,
@@ -15,7 +15,7 @@ PLAN = {
     "load_drop": 0.45,
     "pre1_pair": (8.0, 0.23),
     "pre1_load": (1.41, 8000.0),
-    "pre2_pair": (4.0, 0.3),
+    "pre2_pair": (5.0, 0.3),
     "pre2_load": (2.0, 1.0),
     "pre2_load_gm_ratio": 0.15,
     "comp_pair": (3.0, 0.15),

@@ -36,10 +36,10 @@ TAIL1_W, TAIL1_L = 10.0, 0.5
 NB1_DIODE_W = round(TAIL1_W * I_REF * R1 / V_D1 * 1.13, 2)
 
 # second stage
-TAIL2_W, TAIL2_L = 6.0, 0.5
-TAIL2_RATIO = 4.0
+TAIL2_W, TAIL2_L = 7.5, 0.5
+TAIL2_RATIO = 5.0
 NB2_DIODE_W = round(TAIL2_W / TAIL2_RATIO * 1.14, 2)
-RL2 = 20000.0
+RL2 = 16000.0
 RL2_LENGTH = poly_length(RL2)
 VCM2_DROP = 0.5
 VCM2_LENGTH = poly_length(0.947 * VCM2_DROP / I_REF)
@@ -159,17 +159,18 @@ def pre2():
 
 
 def pre2_body(inp, inn, outp, outn, prefix=""):
-    pair = "4/0.3: sigma_Vt 4.0 mV"
+    pair = "5/0.3: sigma_Vt 3.5 mV"
     body = ""
-    body += mos("nfet_01v8", f"M{prefix}1", 0, 0, outn, inp, f"S{prefix}", "VSS", 4, 0.3, pair)
-    body += mos("nfet_01v8", f"M{prefix}2", 300, 0, outp, inn, f"S{prefix}", "VSS", 4, 0.3, pair)
+    body += mos("nfet_01v8", f"M{prefix}1", 0, 0, outn, inp, f"S{prefix}", "VSS", 5, 0.3, pair)
+    body += mos("nfet_01v8", f"M{prefix}2", 300, 0, outp, inn, f"S{prefix}", "VSS", 5, 0.3, pair)
     body += mos("nfet_01v8", f"M{prefix}3", 0, 300, f"S{prefix}", "NB2", "VSS", "VSS", TAIL2_W, TAIL2_L,
-                f"{TAIL2_W}/{TAIL2_L}: tail, four times the V/R current")
+                f"{TAIL2_W}/{TAIL2_L}: tail, {TAIL2_RATIO:g} times the V/R current")
     load = ("pfet source on PB2 trims the drop to 0.5 V, the resistor sets gain and each stage's "
             "own output common mode")
     body += mos("pfet_01v8", f"M{prefix}4", 0, -300, outp, "PB2", "VDD2", "VDD2", 2, 1, load)
     body += mos("pfet_01v8", f"M{prefix}5", 300, -300, outn, "PB2", "VDD2", "VDD2", 2, 1, "2/1: matched to M4")
-    body += res(f"R{prefix}1", 600, -300, "VDD2", outp, "VSS", RL2_LENGTH, f"{RL2 / 1000:g}k: A2 = gm RL")
+    body += res(f"R{prefix}1", 600, -300, "VDD2", outp, "VSS", RL2_LENGTH,
+                f"{RL2 / 1000:g}k: A2 = gm RL, and the output pole sets the chain's bandwidth")
     body += res(f"R{prefix}2", 900, -300, "VDD2", outn, "VSS", RL2_LENGTH, f"{RL2 / 1000:g}k: A2 = gm RL")
     body += wire_cap(f"C{prefix}1", 1200, -300, outp, "10f")
     body += wire_cap(f"C{prefix}2", 1400, -300, outn, "10f")

@@ -233,7 +233,7 @@ C {lab_pin.sym} 1220 870 0 0 {name=l45 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 1180 900 0 0 {name=l46 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 1220 930 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 900 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {1.71/0.5: second tail/4} 1240 920 0 0 0.2 0.2 {}
+T {1.71/0.5: second tail/5} 1240 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=M13
 L=1
 W=2

@@ -16,13 +16,13 @@ C {opin.sym} -300 -60 0 0 {name=p7 lab=OUTP}
 C {opin.sym} -300 -20 0 0 {name=p8 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.3
-W=4
+W=5
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -31,16 +31,16 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=S}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {4/0.3: sigma_Vt 4.0 mV} 40 20 0 0 0.2 0.2 {}
+T {5/0.3: sigma_Vt 3.5 mV} 40 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
 L=0.3
-W=4
+W=5
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -49,16 +49,16 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=S}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {4/0.3: sigma_Vt 4.0 mV} 340 20 0 0 0.2 0.2 {}
+T {5/0.3: sigma_Vt 3.5 mV} 340 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3
 L=0.5
-W=6.0
+W=7.5
 nf=1
 mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
+ad=2.175
+pd=15.58
+as=2.175
+ps=15.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -67,7 +67,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l9 sig_type=std_logic lab=S}
 C {lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 20 330 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {6.0/0.5: tail, four times the V/R current} 40 320 0 0 0.2 0.2 {}
+T {7.5/0.5: tail, 5 times the V/R current} 40 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M4
 L=1
 W=2
@@ -106,24 +106,24 @@ C {lab_pin.sym} 320 -300 0 0 {name=l20 sig_type=std_logic lab=VDD2}
 T {2/1: matched to M4} 340 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=R1
 W=1.41
-L=85.56
+L=68.21
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 600 -330 0 0 {name=l21 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} 600 -270 0 0 {name=l22 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 580 -300 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {20k: A2 = gm RL} 640 -280 0 0 0.2 0.2 {}
+T {16k: A2 = gm RL, and the output pole sets the chain's bandwidth} 640 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 -300 0 0 {name=R2
 W=1.41
-L=85.56
+L=68.21
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 900 -330 0 0 {name=l24 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} 900 -270 0 0 {name=l25 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 880 -300 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {20k: A2 = gm RL} 940 -280 0 0 0.2 0.2 {}
+T {16k: A2 = gm RL} 940 -280 0 0 0.2 0.2 {}
 C {capa.sym} 1200 -300 0 0 {name=C1
 m=1
 value=10f

@@ -41,3 +41,22 @@ With a 10 ps maximum step the typical ramp was still running after 11 minutes an
 four corners into CI. The input ramp moves 7.8 mV a nanosecond and every clock edge is a
 breakpoint of its source, so a 50 ps maximum step between edges loses nothing that the
 decisions need. The typical ramp then took 26 minutes on one core.
+
+## TH changed too early at ff_hot
+
+The first ramp at ff_hot (`signoff sim signoff/nesaf.toml ramp --corner ff_hot`) read th_early_ns
+= 0.178 against the 0.2 ns that the encoder's constraints take as TH's hold after the
+comparators' clock edge. The comparator's TH inverter (0.84/0.15 and 1.68/0.15) drove only a
+flip-flop D pin, because the TH route to the encoder had no wire estimate. TH now carries a
+20 fF estimate in `nesaf_comp`, and the inverter is minimum size (0.42/0.15 and 0.84/0.15). The
+next ramp runs read th_early_ns = 0.279 at ff_hot and th_late_ns = 0.769 at ss_cold, both inside
+the window.
+
+## Chain bandwidth at ss_hot
+
+`signoff sim signoff/nesaf.toml chain --corner ss_hot` read 237.7 MHz against the 250 MHz row,
+with the gain at 20.6 and well clear of 15. The second stage's output pole (20 kohm on the
+comparator input, the drains and a 10 fF wire estimate) set the bandwidth, and res_high_po is at
+its high end there. The second stage now runs 25 % more current into 16 kohm loads, with 5/0.3
+input pairs so that gm R and the 0.5 V drop stay where they were. This costs about 1.6 mW on
+VDD2.
