@@ -101,7 +101,7 @@ foreach path 1 32 63
     end
   end
   foreach device xm4 xm5
-    let margin = 1000 * (abs(@m.xcore.xpre2_{$path}.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xpre2_{$path}.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
+    let margin = 1000 * (abs(@m.xcore.xpre2_{$path}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xpre2_{$path}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
     if margin lt $m_load2_mv
       set m_load2_mv = "$&margin"
     end

@@ -117,11 +117,12 @@ save v(RS) v(FS) v(RO) v(FB) i(vprobe1) i(vprobe2) v(NB1) v(PB2)
 op
 alter @vprobe1[acmag] = 1
 ac dec 20 1e3 10e9
+set voltage_plot = $curplot
 alter @vprobe1[acmag] = 0
 alter @iprobe1[acmag] = 1
 ac dec 20 1e3 10e9
 alter @iprobe1[acmag] = 0
-let tv = -ac1.v(RS) / ac1.v(FS)
+let tv = -{$voltage_plot}.v(RS) / {$voltage_plot}.v(FS)
 let ti = i(vprobe1) / (1 - i(vprobe1))
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loopdb = db(loop)
@@ -129,15 +130,22 @@ let loopdeg = 180 * cph(loop) / pi
 meas ac ugf1 when loopdb=0 fall=1
 meas ac phase1 find loopdeg when loopdb=0 fall=1
 meas ac dc_gain1_db find loopdb at=1e3
+* results go into variables, because plot numbers shift when an analysis needs gmin stepping
+let value = 180 + phase1
+set pm1_deg = "$&value"
+let value = ugf1 / 1e6
+set ugf1_mhz = "$&value"
+set loop1_db = "$&dc_gain1_db"
 
 * replica common-mode loop
 alter @vprobe2[acmag] = 1
 ac dec 20 1e3 10e9
+set voltage_plot = $curplot
 alter @vprobe2[acmag] = 0
 alter @iprobe2[acmag] = 1
 ac dec 20 1e3 10e9
 alter @iprobe2[acmag] = 0
-let tv = -ac3.v(RO) / ac3.v(FB)
+let tv = -{$voltage_plot}.v(RO) / {$voltage_plot}.v(FB)
 let ti = i(vprobe2) / (1 - i(vprobe2))
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let loopdb = db(loop)
@@ -145,6 +153,11 @@ let loopdeg = 180 * cph(loop) / pi
 meas ac ugf2 when loopdb=0 fall=1
 meas ac phase2 find loopdeg when loopdb=0 fall=1
 meas ac dc_gain2_db find loopdb at=1e3
+let value = 180 + phase2
+set pm2_deg = "$&value"
+let value = ugf2 / 1e6
+set ugf2_mhz = "$&value"
+set loop2_db = "$&dc_gain2_db"
 
 * start-up from a supply ramp
 tran 2n 6u
@@ -161,13 +174,13 @@ if nb1_late gt 0.005 or pb2_late gt 0.005
   let start_ns = not_settled
 end
 let start_ns = ((nb1_settle) + (pb2_settle) + abs((nb1_settle) - (pb2_settle))) / 2 * 1e9
-let pm1_deg = 180 + ac2.phase1
-let pm2_deg = 180 + ac4.phase2
+let pm1_deg = $pm1_deg
+let pm2_deg = $pm2_deg
 let pm_deg = ((pm1_deg) + (pm2_deg) - abs((pm1_deg) - (pm2_deg))) / 2
-let ugf1_mhz = ac2.ugf1 / 1e6
-let ugf2_mhz = ac4.ugf2 / 1e6
-let loop1_db = ac2.dc_gain1_db
-let loop2_db = ac4.dc_gain2_db
+let ugf1_mhz = $ugf1_mhz
+let ugf2_mhz = $ugf2_mhz
+let loop1_db = $loop1_db
+let loop2_db = $loop2_db
 print pm1_deg pm2_deg pm_deg ugf1_mhz ugf2_mhz loop1_db loop2_db start_ns
 .endc
 .end

@@ -6,8 +6,8 @@ import sys
 
 # Sizes of the schematics and gains at tt (chain bench). Pairs are (W, L) in um, the first
 # stage's load is (w in um, ohms), load_drop is V_D1 in volts, and the gm ratio is the second
-# stage's pfet load gm over its pair's gm. The pfet carries about 5 uA of each side's 36 uA,
-# the res_high_po load the rest.
+# stage's low-Vt pfet load gm over its pair's gm. The pfet carries about 6 uA of each side's
+# 36 uA, the res_high_po load the rest.
 PLAN = {
     "a1": 3.4,
     "a2": 7.0,
@@ -17,7 +17,7 @@ PLAN = {
     "pre1_load": (1.41, 8000.0),
     "pre2_pair": (5.0, 0.3),
     "pre2_load": (2.0, 1.0),
-    "pre2_load_gm_ratio": 0.15,
+    "pre2_load_gm_ratio": 0.1,
     "comp_pair": (3.0, 0.15),
 }
 
@@ -28,6 +28,7 @@ SHARES = {"first": 12 / 16, "second": 3 / 16, "comparator": 1 / 16}
 # nfet_01v8, pfet_01v8 and res_high_po subcircuits. Units are um and volts.
 NFET_01V8_VT_MATCH = 3.356e-3
 PFET_01V8_VT_MATCH = 5.856e-3
+PFET_01V8_LVT_VT_MATCH = 1.089e-2
 RES_HIGH_PO_BODY_MATCH = 2.06e-2
 RES_HEAD_MATCH = 6.3e-2
 RES_HIGH_PO_SHEET = 325.0
@@ -48,6 +49,10 @@ def nfet_01v8_sigma_vt(w, l):
 
 def pfet_01v8_sigma_vt(w, l):
     return PFET_01V8_VT_MATCH / math.sqrt(w * l)
+
+
+def pfet_01v8_lvt_sigma_vt(w, l):
+    return PFET_01V8_LVT_VT_MATCH / math.sqrt(w * l)
 
 
 def res_high_po_length(w, resistance):
@@ -83,9 +88,9 @@ def budget(plan=PLAN):
     terms["pre1_loads"] = plan["load_drop"] * root2 * terms["pre1_load_sigma"] / plan["a1"]
     terms["sigma1"] = math.hypot(terms["pre1_pairs"], terms["pre1_loads"]) / plan["averaging"]
 
-    # second stage: its pair and the pfet current loads
+    # second stage: its pair and the low-Vt pfet current loads
     pair = root2 * nfet_01v8_sigma_vt(*plan["pre2_pair"])
-    loads = root2 * pfet_01v8_sigma_vt(*plan["pre2_load"]) * plan["pre2_load_gm_ratio"]
+    loads = root2 * pfet_01v8_lvt_sigma_vt(*plan["pre2_load"]) * plan["pre2_load_gm_ratio"]
     terms["sigma2"] = math.hypot(pair, loads)
 
     terms["sigma_c"] = root2 * nfet_01v8_sigma_vt(*plan["comp_pair"])

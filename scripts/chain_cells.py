@@ -166,9 +166,10 @@ def pre2_body(inp, inn, outp, outn, prefix=""):
     body += mos("nfet_01v8", f"M{prefix}3", 0, 300, f"S{prefix}", "NB2", "VSS", "VSS", TAIL2_W, TAIL2_L,
                 f"{TAIL2_W}/{TAIL2_L}: tail, {TAIL2_RATIO:g} times the V/R current")
     load = ("pfet source on PB2 trims the drop to 0.5 V, the resistor sets gain and each stage's "
-            "own output common mode")
-    body += mos("pfet_01v8", f"M{prefix}4", 0, -300, outp, "PB2", "VDD2", "VDD2", 2, 1, load)
-    body += mos("pfet_01v8", f"M{prefix}5", 300, -300, outn, "PB2", "VDD2", "VDD2", 2, 1, "2/1: matched to M4")
+            "own output common mode. Low-Vt, because a pfet_01v8 needs 1.35 V of gate drive for "
+            "its 5 uA at ss_cold, which pulls PB2 below the common-mode amplifier's range")
+    body += mos("pfet_01v8_lvt", f"M{prefix}4", 0, -300, outp, "PB2", "VDD2", "VDD2", 2, 1, load)
+    body += mos("pfet_01v8_lvt", f"M{prefix}5", 300, -300, outn, "PB2", "VDD2", "VDD2", 2, 1, "2/1: matched to M4")
     body += res(f"R{prefix}1", 600, -300, "VDD2", outp, "VSS", RL2_LENGTH,
                 f"{RL2 / 1000:g}k: A2 = gm RL, and the output pole sets the chain's bandwidth")
     body += res(f"R{prefix}2", 900, -300, "VDD2", outn, "VSS", RL2_LENGTH, f"{RL2 / 1000:g}k: A2 = gm RL")

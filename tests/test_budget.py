@@ -57,9 +57,10 @@ def test_known_budget():
     assert terms["sigma_c"] * 1e3 == pytest.approx(11.8, abs=0.05)
     assert terms["pre1_pairs"] * 1e3 == pytest.approx(6.44, abs=0.01)
     assert terms["sigma1"] * 1e3 == pytest.approx(2.311, abs=0.005)
-    assert terms["share2"] * 1e3 == pytest.approx(1.12, abs=0.005)
+    # pair 2.221 mV and low-Vt loads 7.700 mV (times 0.4), each times sqrt(2), over A1 = 3.5
+    assert terms["share2"] * 1e3 == pytest.approx(1.534, abs=0.005)
     assert terms["share_c"] * 1e3 == pytest.approx(0.496, abs=0.002)
-    assert terms["sigma_total"] * 1e3 == pytest.approx(2.615, abs=0.005)
+    assert terms["sigma_total"] * 1e3 == pytest.approx(2.818, abs=0.005)
     assert terms["sigma_total"] * 1e3 <= budget.LIMIT_MV
 
 
@@ -109,6 +110,7 @@ def test_kit_matching_constants():
     expected = {
         "sw_mm_vth0_sky130_fd_pr__nfet_01v8": budget.NFET_01V8_VT_MATCH,
         "sw_mm_vth0_sky130_fd_pr__pfet_01v8": budget.PFET_01V8_VT_MATCH,
+        "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt": budget.PFET_01V8_LVT_VT_MATCH,
         "sw_mm_sky130_fd_pr__res_high_po": budget.RES_HIGH_PO_BODY_MATCH,
         "sw_mm_sky130_fd_pr__res_generic_po_head": budget.RES_HEAD_MATCH,
     }
@@ -128,6 +130,17 @@ def test_kit_pfet_mismatch_is_unscaled():
     pfet = subcircuit(kit_file("models_fet.spice"), "sky130_fd_pr__pfet_01v8")
     assert "+sw_mm_vth0_sky130_fd_pr__pfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}" \
         in pfet
+
+
+def test_kit_pfet_lvt_mismatch_is_unscaled():
+    pfet = subcircuit(kit_file("models_fet.spice"), "sky130_fd_pr__pfet_01v8_lvt")
+    assert "+sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)" \
+        in pfet
+
+
+def test_lvt_load_counts_more_than_a_standard_pfet():
+    standard = budget.pfet_01v8_sigma_vt(2.0, 1.0)
+    assert budget.pfet_01v8_lvt_sigma_vt(2.0, 1.0) == pytest.approx(standard * 10.89 / 5.856, rel=1e-9)
 
 
 def test_kit_res_high_po():

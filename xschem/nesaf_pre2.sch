@@ -68,7 +68,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 20 330 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {7.5/0.5: tail, 5 times the V/R current} 40 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M4
 L=1
 W=2
 nf=1
@@ -79,14 +79,14 @@ as=0.58
 ps=4.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 0 {name=l13 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -20 -300 0 0 {name=l14 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 20 -330 0 0 {name=l15 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} 20 -300 0 0 {name=l16 sig_type=std_logic lab=VDD2}
-T {pfet source on PB2 trims the drop to 0.5 V, the resistor sets gain and each stage's own output common mode} 40 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M5
+T {pfet source on PB2 trims the drop to 0.5 V, the resistor sets gain and each stage's own output common mode. Low-Vt, because a pfet_01v8 needs 1.35 V of gate drive for its 5 uA at ss_cold, which pulls PB2 below the common-mode amplifier's range} 40 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M5
 L=1
 W=2
 nf=1
@@ -97,7 +97,7 @@ as=0.58
 ps=4.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 0 {name=l17 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 280 -300 0 0 {name=l18 sig_type=std_logic lab=PB2}

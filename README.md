@@ -42,7 +42,7 @@ The code is the number of ones in TH[63:1]. Comparator k trips at (k - 32) LSB, 
 | `nesaf_ladder` | xschem | 70 res_high_po units of about 101 ohm, MIM capacitors at VRB, the centre tap and VRT | VRT, VRB |
 | `nesaf_pre1` | xschem | one slice: two 8/0.23 nfet pairs with crossed drains, two tails, two res_high_po loads, averaging resistors | VDD1 |
 | `nesaf_pre1_array` | SPICE | 71 slices (four dummies at each end), ends of the averaging line cross-connected | VDD1 |
-| `nesaf_pre2` | xschem | 4/0.3 nfet pair, pfet and res_high_po loads, output common mode from PB2 | VDD2 |
+| `nesaf_pre2` | xschem | 5/0.3 nfet pair, low-Vt pfet and res_high_po loads, output common mode from PB2 | VDD2 |
 | `nesaf_cmbias` | xschem | replica second stage and the OTA that drives PB2 | VDD2 |
 | `nesaf_bias` | xschem | IBIAS diode, V/R loop (I_tail R1 held at a fixed fraction of VRB), mirror lines, reference drops | VDD1, VDD2 |
 | `nesaf_comp` | xschem | double-tail comparator, 3/0.15 input pair, SR output latch | VDDD |
@@ -55,31 +55,46 @@ cycle. The comparators reset while CLK is low and decide on its rising edge.
 
 ## Results
 
-All figures below come from the schematics (junction areas and estimated wire loads), simulated
-by `signoff sim signoff/nesaf.toml BENCH --corner tt` on this machine. No block is drawn yet, so
-no figure comes from an extracted layout, and the model and the encoder are not built.
+Every figure below comes from the schematics, with junction areas and estimated wire loads. No
+block is drawn yet, so no figure comes from an extracted layout, and the model and the encoder
+are not built. The corner figures are from the whole CI run (`.ci/run` in a fresh clone) of
+commit 55cd298. After that run the second stage's pfet loads became low-Vt (see
+`doc/failures.md`), and the chain and replica rows were run again one corner at a time with
+`signoff sim signoff/nesaf.toml BENCH --corner CORNER`. Those later figures are marked (sim).
 
-| Row | Limit | Figure (tt, schematic) | Run |
-|---|---|---|---|
-| missing codes on the 128-cycle ramp | 0 | 0 (64 codes seen) | ramp, tt |
-| bubbles | 0 | 0 | ramp, tt |
-| falls in the count of ones | 0 | 0 | ramp, tt |
-| power, whole converter | at most 50 mW | 22.9 mW | ramp, tt |
-| first array (VDD1) | budget 16 mW | 14.5 mW | ramp, tt |
-| second stage and bias (VDD2) | budget 6 mW | 6.97 mW (over) | ramp, tt |
-| comparators and clock (VDDD) | budget 2 mW | 1.26 mW | ramp, tt |
-| ladder | budget 1 mW | 0.042 mW | ramp, tt |
-| latest TH change after CK | at most 1.5 ns | 0.33 ns | ramp, tt |
-| earliest TH change after CK | at least 0.2 ns | 0.23 ns | ramp, tt |
-| chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 23.4 (A1 = 3.31) | chain, tt |
-| chain bandwidth | at least 250 MHz | 293 MHz | chain, tt |
-| ladder tap error after a full-scale step | at most 3.9 mV | 0.029 mV | tap, tt |
-| bias loops' phase margin, worse of the two | at least 60 deg | 66.4 deg | replica, tt |
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| missing codes, bubbles, falls on the 128-cycle ramp | 0 each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| latest TH change after CK (ns) | at most 1.5 | 0.48 | 0.67 | 0.69 | 0.35 |
+| earliest TH change after CK (ns) | at least 0.2 | 0.34 | 0.46 | 0.47 | 0.28 |
+| offset sigma, 30 samples (mV) | at most 4 | 2.09 | 2.16 | 1.96 | 2.28 |
+| chain gain A1 A2, worst of T_1, T_32, T_63 (sim) | at least 15 | not run | 20.3 | not run | 17.2 |
+| chain bandwidth (MHz, sim) | at least 250 | not run | 277 | not run | 401 |
+| ladder tap error after a full-scale step (mV) | at most 3.9 | 0.035 | 0.048 | 0.013 | 0.117 |
+| bias loops' phase margin, worse of the two (deg, sim) | at least 60 | 66.4 | 69.4 | 62.3 | 69.9 |
+| bias loops' start-up after a supply ramp (ns, sim) | at most 3000 | 1549 | 1657 | 1806 | 1409 |
 
-The other corners, the offset sigma over 30 samples and every row not met are in
-`signoff/pending`, which CI prints. The typical ramp takes 26 minutes on one core
-(`signoff sim signoff/nesaf.toml ramp --corner tt`, 50 ps maximum step), and it is the longest
-single run of CI.
+Before the low-Vt loads, the same CI run read chain gains of 23.6, 20.7, 34.0 and 17.4 and
+bandwidths of 334, 273, 290 and 396 MHz (tt, ss_hot, ss_cold, ff_hot).
+
+Power at tt from the same CI run, by supply:
+
+| Block | Budget | tt |
+|---|---|---|
+| whole converter (row: at most 50 mW) | 25 mW | 24.8 mW |
+| first array, VDD1 | 16 mW | 14.5 mW |
+| second stage, replica and bias, VDD2 | 6 mW | 8.84 mW (over) |
+| comparators and clock, VDDD | 2 mW | 1.26 mW |
+| ladder, from VRT and VRB | 1 mW | 0.042 mW |
+
+The comparator decides correctly at 0.5 mV, 5 mV and 100 mV overdrive and takes 171 fJ a
+decision at tt (comp bench, same CI run). Every row not met, and every part not built, is in
+`signoff/pending`, which CI prints.
+
+The typical ramp takes 26 minutes on one otherwise idle core (`signoff sim signoff/nesaf.toml
+ramp --corner tt`, 50 ps maximum step) and 34 minutes when CI loads every core. It is the longest
+single run. The whole CI run took 61 minutes on 8 cores, of which the 120 mismatch samples of the
+offset bench take about 2.3 minutes each.
 
 ## Building and testing
 

@@ -60,3 +60,15 @@ comparator input, the drains and a 10 fF wire estimate) set the bandwidth, and r
 its high end there. The second stage now runs 25 % more current into 16 kohm loads, with 5/0.3
 input pairs so that gm R and the 0.5 V drop stay where they were. This costs about 1.6 mW on
 VDD2.
+
+## Common-mode loop without gain at ss_cold
+
+The first whole CI run (commit 55cd298) could not measure replica_pm at ss_cold. The replica
+common-mode loop had a DC loop gain of -0.95 dB there, so it never crossed unity. Its pfet_01v8
+loads need 1.24 V of gate drive for their 5 uA at tt (threshold near 1.0 V) and 1.35 V at
+ss_cold, so the OTA held PB2 at 0.56 V and 0.35 V, where its own input device was in triode
+(vds 0.05 V against vdsat 0.12 V). The second stage's pfet loads and their replica are now
+pfet_01v8_lvt. PB2 sits at 1.02 V at tt and 0.70 V at ss_cold, the loop gain is 25 to 31 dB at
+every corner, and its phase margin is 86 deg or more (`signoff sim signoff/nesaf.toml replica`
+at each corner). The same run had the replica bench reading its AC results from plots by
+number, which it now keeps in variables like the other benches.
