@@ -55,46 +55,47 @@ cycle. The comparators reset while CLK is low and decide on its rising edge.
 
 ## Results
 
-Every figure below comes from the schematics, with junction areas and estimated wire loads. No
+Every figure below comes from the schematics, with junction areas and estimated wire loads, in
+the whole CI run (`.ci/run` in a fresh clone) of commit 0f5801a, which ended SIGNOFF OPEN. No
 block is drawn yet, so no figure comes from an extracted layout, and the model and the encoder
-are not built. The corner figures are from the whole CI run (`.ci/run` in a fresh clone) of
-commit 55cd298. After that run the second stage's pfet loads became low-Vt (see
-`doc/failures.md`), and the chain and replica rows were run again one corner at a time with
-`signoff sim signoff/nesaf.toml BENCH --corner CORNER`. Those later figures are marked (sim).
+are not built.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | missing codes, bubbles, falls on the 128-cycle ramp | 0 each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| latest TH change after CK (ns) | at most 1.5 | 0.48 | 0.67 | 0.69 | 0.35 |
+| latest TH change after CK (ns) | at most 1.5 | 0.48 | 0.66 | 0.74 | 0.34 |
 | earliest TH change after CK (ns) | at least 0.2 | 0.34 | 0.46 | 0.47 | 0.28 |
-| offset sigma, 30 samples (mV) | at most 4 | 2.09 | 2.16 | 1.96 | 2.28 |
-| chain gain A1 A2, worst of T_1, T_32, T_63 (sim) | at least 15 | not run | 20.3 | not run | 17.2 |
-| chain bandwidth (MHz, sim) | at least 250 | not run | 277 | not run | 401 |
-| ladder tap error after a full-scale step (mV) | at most 3.9 | 0.035 | 0.048 | 0.013 | 0.117 |
-| bias loops' phase margin, worse of the two (deg, sim) | at least 60 | 66.4 | 69.4 | 62.3 | 69.9 |
-| bias loops' start-up after a supply ramp (ns, sim) | at most 3000 | 1549 | 1657 | 1806 | 1409 |
+| offset sigma, 30 samples (mV) | at most 4 | 3.17 | 3.25 | 3.00 | 3.41 |
+| first stage part, sigma1 (mV) | 3.46 | 2.50 | 2.48 | 2.50 | 2.50 |
+| second stage part, sigma2 / A1 (mV) | 1.73 | 1.55 | 1.68 | 1.30 | 1.83 (over) |
+| comparator part, sigma_c / (A1 A2) (mV) | 1.0 | 0.59 | 0.65 | 0.45 | 0.79 |
+| chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 23.2 | 20.3 | 33.2 | 17.2 |
+| chain bandwidth (MHz) | at least 250 | 339 | 277 | 296 | 401 |
+| ladder tap error after a full-scale step (mV) | at most 3.9 | 0.034 | 0.048 | 0.013 | 0.114 |
+| bias loops' phase margin, worse of the two (deg) | at least 60 | 66.4 | 69.4 | 62.3 | 69.9 |
+| bias loops' start-up after a supply ramp (ns) | at most 3000 | 1549 | 1657 | 1806 | 1409 |
+| comparator decisions at 0.5 to 100 mV overdrive | 0 wrong | 0 | 0 | 0 | 0 |
 
-Before the low-Vt loads, the same CI run read chain gains of 23.6, 20.7, 34.0 and 17.4 and
-bandwidths of 334, 273, 290 and 396 MHz (tt, ss_hot, ss_cold, ff_hot).
+The offset parts are stretch rows that gate nothing. The offset sigma has less margin than the
+budget's 2.8 mV suggests, mostly from the low-Vt loads of the second stage.
 
-Power at tt from the same CI run, by supply:
+Power at tt, by supply:
 
 | Block | Budget | tt |
 |---|---|---|
 | whole converter (row: at most 50 mW) | 25 mW | 24.8 mW |
 | first array, VDD1 | 16 mW | 14.5 mW |
-| second stage, replica and bias, VDD2 | 6 mW | 8.84 mW (over) |
+| second stage, replica and bias, VDD2 | 6 mW | 8.86 mW (over) |
 | comparators and clock, VDDD | 2 mW | 1.26 mW |
 | ladder, from VRT and VRB | 1 mW | 0.042 mW |
 
-The comparator decides correctly at 0.5 mV, 5 mV and 100 mV overdrive and takes 171 fJ a
-decision at tt (comp bench, same CI run). Every row not met, and every part not built, is in
-`signoff/pending`, which CI prints.
+The comparator takes 171 fJ a decision at tt. Every row not met, and every part not built, is
+in `signoff/pending`, which CI prints.
 
 The typical ramp takes 26 minutes on one otherwise idle core (`signoff sim signoff/nesaf.toml
-ramp --corner tt`, 50 ps maximum step) and 34 minutes when CI loads every core. It is the longest
-single run. The whole CI run took 61 minutes on 8 cores, of which the 120 mismatch samples of the
-offset bench take about 2.3 minutes each.
+ramp --corner tt`, 50 ps maximum step) and about 34 minutes when CI loads every core. It is the
+longest single run. The whole CI run took 60 minutes on 8 cores, of which the 120 mismatch
+samples of the offset bench take about 2.3 minutes each.
 
 ## Building and testing
 
