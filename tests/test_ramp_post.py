@@ -93,8 +93,7 @@ def test_whole_command(tmp_path):
 
 
 def test_raw_option(tmp_path):
-    result, figures = run(arguments=("--raw", str(RAMP), "--samples", "5"),
-                          environment={"SIGNOFF_VDDD": "1.8"})
+    result, figures = run(arguments=("--raw", str(RAMP), "--samples", "5"))
     assert result.returncode == 0, result.stderr
     assert_figures(figures)
 
@@ -245,7 +244,6 @@ def test_th_timing_late_in_first_cycle(late_first):
     result_late, result_early = ramp_post.th_timing(time, waves, 0.9, starts, ends)
     assert result_late == pytest.approx(7.005)
     assert result_early == pytest.approx(0.505)
-
 
 
 def test_missing_supply_fails(tmp_path):
