@@ -93,5 +93,6 @@ Later cases
        clock edge at every corner, and two rows hold them to the window that the encoder's
        constraints use (valid by 1.5 ns, held for 0.2 ns). The case held: the first ramp at ff_hot
        read 0.178 ns for the earliest change. TH now has its wire estimate and a minimum-size
-       driver, and reads 0.279 ns at ff_hot and 0.769 ns for the latest change at ss_cold.
+       driver. The CI run of commit 0f5801a (schematic) reads 0.28 ns at ff_hot and 0.74 ns for
+       the latest change at ss_cold.
      - Rows ramp_th_valid and ramp_th_hold (``ramp`` at every corner, schematic).

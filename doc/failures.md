@@ -49,8 +49,8 @@ The first ramp at ff_hot (`signoff sim signoff/nesaf.toml ramp --corner ff_hot`)
 comparators' clock edge. The comparator's TH inverter (0.84/0.15 and 1.68/0.15) drove only a
 flip-flop D pin, because the TH route to the encoder had no wire estimate. TH now carries a
 20 fF estimate in `nesaf_comp`, and the inverter is minimum size (0.42/0.15 and 0.84/0.15). The
-next ramp runs read th_early_ns = 0.279 at ff_hot and th_late_ns = 0.769 at ss_cold, both inside
-the window.
+next ramp runs (`signoff sim` at ff_hot and ss_cold, schematic) read th_early_ns = 0.279 at
+ff_hot and th_late_ns = 0.769 at ss_cold, both inside the window.
 
 ## Chain bandwidth at ss_hot
 
