@@ -5,9 +5,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists ramp test clean
+.PHONY: all netlists layout ramp test clean
 
-all: netlists ramp
+all: netlists layout ramp
 
 netlists: $(NETLISTS)
 
@@ -18,10 +18,21 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  -o $(abspath $(@D)) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; cat $@.log; rm -f $@; exit 1; }
 
+# the first preamplifier array, drawn by the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/nesaf_pre1_array.gds
+
+build/layout/nesaf_pre1_array.gds: layout/nesaf_pre1_array.tcl scripts/chain_cells.py
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nesaf_pre1_array.tcl < /dev/null > build/layout/magic.log 2>&1
+	@! grep -n -i 'error' build/layout/magic.log || { echo "magic reported errors, see build/layout/magic.log"; rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
 ramp: netlists
 	signoff sim signoff/nesaf.toml ramp --corner tt
 
-test: netlists
+test: netlists layout
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 

@@ -31,6 +31,9 @@ VRB = 0.92656
 REPLICA_UNITS = 8
 I_REF = VRB / (REPLICA_UNITS * R1)
 TAIL1_W, TAIL1_L = 10.0, 0.5
+# fingers a device in the drawn slice, each at least 4 um wide
+PAIR_FINGERS = 2
+TAIL1_FINGERS = 2
 # narrow diodes need more gate drive than the wide tails, so the diodes are widened by the
 # ratio measured at tt (13 % and 14 %) until they are drawn as unit devices
 NB1_DIODE_W = round(TAIL1_W * I_REF * R1 / V_D1 * 1.13, 2)
@@ -132,23 +135,29 @@ def pre1():
     ports = [("VDD1", "inout"), ("VSS", "inout"), ("INP", "in"), ("INN", "in"), ("REFA", "in"),
              ("REFB", "in"), ("NB1", "in"), ("OUTP", "out"), ("OUTN", "out"), ("AVGP", "inout"),
              ("AVGN", "inout")]
-    pair = "8/0.23: sigma_Vt 3.2 mV"
-    tail = f"{TAIL1_W}/{TAIL1_L}: 56.5 uA, saturated at 0.95 V inputs, ss_cold"
+    # Each device is two fingers, as drawn: every extracted finger has its own mismatch draw, and
+    # the schematic carries the same draws.
+    pair = "8/0.23 as two 4/0.23 fingers: sigma_Vt 3.2 mV"
+    tail = f"{TAIL1_W}/{TAIL1_L} as two fingers: 56.5 uA, saturated at 0.95 V inputs, ss_cold"
+    pair_w, tail_w = 8 / PAIR_FINGERS, TAIL1_W / TAIL1_FINGERS
     body = ""
-    body += mos("nfet_01v8", "M1", 0, 0, "OUTN", "INP", "SA", "VSS", 8, 0.23, pair)
-    body += mos("nfet_01v8", "M2", 300, 0, "OUTP", "REFA", "SA", "VSS", 8, 0.23, pair)
-    body += mos("nfet_01v8", "M3", 600, 0, "OUTP", "INN", "SB", "VSS", 8, 0.23, pair)
-    body += mos("nfet_01v8", "M4", 900, 0, "OUTN", "REFB", "SB", "VSS", 8, 0.23, pair)
-    body += mos("nfet_01v8", "M5", 0, 300, "SA", "NB1", "VSS", "VSS", TAIL1_W, TAIL1_L, tail)
-    body += mos("nfet_01v8", "M6", 600, 300, "SB", "NB1", "VSS", "VSS", TAIL1_W, TAIL1_L, tail)
+    x = 0
+    for name, drain, gate, source in (("M1", "OUTN", "INP", "SA"), ("M2", "OUTP", "REFA", "SA"),
+                                      ("M3", "OUTP", "INN", "SB"), ("M4", "OUTN", "REFB", "SB")):
+        for finger in "AB"[:PAIR_FINGERS]:
+            body += mos("nfet_01v8", name + finger, x, 0, drain, gate, source, "VSS", pair_w, 0.23, pair)
+            x += 300
+    x = 0
+    for name, drain in (("M5", "SA"), ("M6", "SB")):
+        for finger in "AB"[:TAIL1_FINGERS]:
+            body += mos("nfet_01v8", name + finger, x, 300, drain, "NB1", "VSS", "VSS", tail_w, TAIL1_L, tail)
+            x += 300
     load = f"R1 {R1 / 1000:g}k: V_D1 = 0.45 V at 56.5 uA"
     body += res("R1", 0, -300, "VDD1", "OUTP", "VSS", R1_LENGTH, load)
     body += res("R2", 300, -300, "VDD1", "OUTN", "VSS", R1_LENGTH, load)
     average = "R1/4: averaging divides sigma1 by 2.8"
     body += res("R3", 600, -300, "OUTP", "AVGP", "VSS", RAVG_LENGTH, average)
     body += res("R4", 900, -300, "OUTN", "AVGN", "VSS", RAVG_LENGTH, average)
-    body += wire_cap("C1", 1200, -300, "OUTP", "8f")
-    body += wire_cap("C2", 1400, -300, "OUTN", "8f")
     return ports, schematic("first preamplifier slice", ports, body)
 
 
