@@ -271,10 +271,23 @@ via2 $RISER(OUTP) $y_avg_p
 track 0 [expr {$RISER(OUTN) + 38}] $y_avg_n
 via2 $RISER(OUTN) $y_avg_n
 
-# VDD1 on the loads' upper terminals
+# VDD1 on the loads' upper terminals, a 4 um band on metal2 to metal4 along the array
 set y_vdd $load_top
 foreach x [list $x_p $x_n] { via1 $x $y_vdd }
-rect metal2 0 [expr {$y_vdd - 100}] $WIDTH [expr {$y_vdd + 100}]
+foreach layer {metal2 metal3 metal4} {
+    rect $layer 0 [expr {$y_vdd - 300}] $WIDTH [expr {$y_vdd + 500}]
+}
+rect via2 40 [expr {$y_vdd - 250}] [expr {$WIDTH - 40}] [expr {$y_vdd + 450}]
+rect via3 60 [expr {$y_vdd - 230}] [expr {$WIDTH - 60}] [expr {$y_vdd + 430}]
+
+# VSS under the tails: the bottom rail strapped to metal2, and through metal3 clear of the
+# reference risers to a metal4 band over the tails, which carry the array's whole current
+rect metal2 0 -150 $WIDTH 440
+rect via1 40 [expr {$y_rail0 - 40}] [expr {$WIDTH - 40}] [expr {$y_rail0 + 40}]
+rect metal3 350 -100 [expr {$WIDTH - 40}] 390
+rect via2 390 -60 [expr {$WIDTH - 80}] 350
+rect metal4 0 -150 $WIDTH 1600
+rect via3 400 -50 [expr {$WIDTH - 90}] 340
 
 # risers
 riser $RISER(REFA) 0 $upper_gate(REFA)
@@ -361,7 +374,7 @@ proc port_label {name layer x y index {half 32}} {
     port make $index
 }
 set index 0
-port_label VDD1 metal2 100 $y_vdd [incr index] 100
+port_label VDD1 metal2 100 $y_vdd [incr index] 300
 port_label VSS metal1 100 $y_rail0 [incr index] 70
 port_label VINP metal2 100 $upper_gate(INP) [incr index]
 port_label VINN metal2 100 $upper_gate(INN) [incr index]
