@@ -96,3 +96,27 @@ Later cases
        driver. The CI run of commit 0f5801a (schematic) reads 0.28 ns at ff_hot and 0.74 ns for
        the latest change at ss_cold.
      - Rows ramp_th_valid and ramp_th_hold (``ramp`` at every corner, schematic).
+   * - R13. Once the first array has a layout key its devices are renumbered, so a bench that reads
+       ``@m.xcore.xpre1.xs35.xm5...`` errors and the chain rows get no value.
+     - serious
+     - The drawn array labels both tail nodes of every slice in its top cell (xs35.sa, xs35.sb), and
+       its extracted netlist keeps them as nets xs35_sa and xs35_sb. signoff resolves
+       v(xpre1.xs35.sa) onto them where a deck instantiates the array itself, but not
+       v(xcore.xpre1.xs35.sa) through nesaf_core, which is listed in signoff/pending.
+     - Scratch decks through ``signoff sim`` on the extracted array (one level resolves, two do not).
+   * - R15. Each extracted finger has its own mismatch draw, and narrow fingers raise the PDK's
+       factor, so a split input pair has more offset than the budget took.
+     - serious
+     - Two fingers of 4/0.23 an input device and two of 5/0.5 a tail, never narrower than 4 um.
+       The slice's schematic has one device a finger, so it carries the same draws as the
+       extracted array.
+     - Row pre1_offset_sigma1 in ``signoff/pre1_array.toml``: sigma1 of path 32 on the extracted
+       array, 30 samples at each corner, 1.92 to 1.93 mV against 3.46 mV (commit f70e459).
+   * - R18. At ss_hot the chain's bandwidth leaves about 9 fF on each first-stage output beyond its
+       8 fF estimate.
+     - minor
+     - The first drawn slice had up to 17.6 fF an output, 5.3 fF of it between the two outputs. The
+       output risers now lie apart with the tail risers between them and each track ends at its last
+       via, which gives 13.7 to 14.7 fF (2.9 fF between the outputs), extracted.
+     - ``signoff run signoff/pre1_array.toml`` (pex); the chain bench on the extracted array once
+       signoff/nesaf.toml takes the layout key.

@@ -56,9 +56,9 @@ cycle. The comparators reset while CLK is low and decide on its rising edge.
 ## Results
 
 Every figure below comes from the schematics, with junction areas and estimated wire loads, in
-the whole CI run (`.ci/run` in a fresh clone) of commit 0f5801a, which ended SIGNOFF OPEN. No
-block is drawn yet, so no figure comes from an extracted layout, and the model and the encoder
-are not built.
+the whole CI run (`.ci/run` in a fresh clone) of commit 0f5801a, which ended SIGNOFF OPEN. That
+run had no drawn block, so none of these figures comes from an extracted layout, and the model
+and the encoder are not built. The first array's own figures, extracted, follow below.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -97,6 +97,42 @@ ramp --corner tt`, 50 ps maximum step) and about 34 minutes when CI loads every 
 longest single run. The whole CI run took 60 minutes on 8 cores, of which the 120 mismatch
 samples of the offset bench take about 2.3 minutes each.
 
+## First array layout
+
+`layout/nesaf_pre1_array.tcl` draws `nesaf_pre1_array` in Magic from the PDK's own device
+generators. Each slice is one cell, placed 71 times as xs0 to xs70 at a 12 um pitch. A slice holds
+its eight input fingers (4/0.23) in two rows, upper M1 M2 M3 M4 and lower M2 M1 M4 M3, so each
+pair is cross-coupled about its own centre. The four tail fingers (5/0.5) sit below in the order
+M5 M6 M6 M5, and every row ends in a dummy finger tied to VSS. Loads and averaging resistors are
+res_high_po strips between dummy strips, the averaging strip of each slice running to its
+neighbour's output node. Substrate taps run under VSS rails below the tails, between the input
+rows and under the resistors. A channel under the slices joins each tap T_j to its two slices
+(j and 70 - j), one metal2 track a tap, and the two cross-connected termination strips sit left
+of xs0. VDD1 runs in a 4 um band on metal2 to metal4 over the loads, and VSS in a metal4 band over
+the tails, strapped to the tap rail below them. Sizes are read from `scripts/chain_cells.py`,
+which also writes the slice's schematic with one device a finger, so the schematic and the
+extracted array carry the same mismatch draws.
+
+![First preamplifier array](doc/pre1_array.png)
+
+![One slice: tails, input rows, averaging and load strips](doc/pre1_slice.png)
+
+`signoff/pre1_array.toml` (kind analog) judges the drawn array on its own. Figures from the
+extracted layout, `signoff run signoff/pre1_array.toml` at commit f70e459, which ended SIGNOFF PASS
+in 24 minutes on two cores:
+
+| Check | Result |
+|---|---|
+| DRC, the PDK's KLayout deck and Magic's full rules | no violation |
+| LVS | 1138 devices and 202 ports match |
+| area (um²) | 104,759 (862 um by 121 um) |
+| wiring on each output node (fF) | 13.7 to 14.7 (2.9 of it to the other output), against 8 fF of estimate plus about 9 fF of room |
+| wiring of the whole array (fF) | 8497 |
+| first-stage offset sigma1 of path 32, 30 samples (mV), at most 3.46 | 1.93 (tt), 1.92 (ss_hot), 1.92 (ss_cold), 1.93 (ff_hot) |
+
+The tail nodes of every slice are labelled in the top cell (xs35.sa, xs35.sb), so a bench that
+instantiates the array itself can probe v(xpre1.xs35.sa) on the extracted netlist.
+
 ## Building and testing
 
 The project needs the `signoff` command, the project's sign-off, installed on this machine with
@@ -105,8 +141,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem cells into `build/netlist` and runs the typical ramp |
-| `make test` | runs the pytest tests of `scripts/`, then `signoff run` on every configuration in `signoff/` |
+| `make` | netlists the xschem cells into `build/netlist`, draws the first array and runs the typical ramp |
+| `make layout` | draws the first preamplifier array with Magic into `build/layout/nesaf_pre1_array.gds` |
+| `make test` | builds the netlists and the layout, runs the pytest tests of `scripts/`, then `signoff run` on every configuration in `signoff/` |
 | `.ci/run` | installs what the tests use, runs `make test` and prints `signoff/pending` |
 
 `signoff/nesaf.limits.toml` is the locked specification and is never edited here.
@@ -118,10 +155,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 |---|---|
 | `xschem/` | leaf cells with their symbols |
 | `spice/` | `nesaf_pre1_array.spice` and `nesaf_core.spice` |
+| `layout/` | `nesaf_pre1_array.tcl`, the Magic script that draws the first preamplifier array from the PDK's device generators |
 | `benches/` | ngspice decks: ramp, offset, chain, tap, replica, and the comparator's own bench |
 | `scripts/` | measurement code (ramp and offset post-processing), the offset budget, netlist generators |
 | `tests/` | pytest tests of the scripts; inputs in `tests/cases` |
-| `doc/` | `design_review.rst`, `failures.md` |
+| `doc/` | `design_review.rst`, `failures.md`, pictures of the first array's layout |
 
 Generated files say so in their first line and name their generator: `scripts/gen_core.py` writes
 `spice/nesaf_core.spice`, `benches/th_load.spice` and `benches/core_nodeset.spice`,

@@ -72,3 +72,31 @@ pfet_01v8_lvt. PB2 sits at 1.02 V at tt and 0.70 V at ss_cold, the loop gain is 
 every corner, and its phase margin is 86 deg or more (`signoff sim signoff/nesaf.toml replica`
 at each corner). The same run had the replica bench reading its AC results from plots by
 number, which it now keeps in variables like the other benches.
+
+## Device generators ignore the box
+
+The first layout script drew every finger and resistor strip with the kit's generator procedures
+at a chosen box, and Magic's DRC found overlapping devices at the origin of the slice. The
+generators (`sky130::sky130_fd_pr__nfet_01v8_draw` and the res_high_po one) set the box to 0 0
+before drawing, so they always draw at the origin of the edit cell. The script now draws each
+device kind once into its own cell and places that cell as an instance. The slice then had no DRC
+error in Magic's full rules.
+
+## Output wiring over its budget in the first drawn slice
+
+The first extraction of the array (`signoff run signoff/pre1_array.toml --only drc,lvs,pex`, a
+build of the layout script before its first commit) gave each output net 16.9 to 17.6 fF of wiring,
+5.3 fF of it to the other output of the same slice. The two output risers ran side by side on
+metal3 for about 22 um, and every row track crossed the whole row. Each track now ends at its last
+via, and the output risers lie 2.4 um apart with the tail nodes' risers between them. The next
+extraction gave 13.7 to 14.7 fF an output net, 2.9 fF of it between the two outputs, against
+8 fF of estimate plus about 9 fF of room at ss_hot.
+
+## Gmin stepping at every point of the extracted array's DC sweep
+
+The first run of `pre1_offset` on the extracted array (`signoff sim signoff/pre1_array.toml
+pre1_offset --corner tt`, eight samples at once) took about 6 minutes a sample, because ngspice
+needed gmin stepping at each of the 161 sweep points. The deck's copy run by hand needed it at
+every point only with the kit's `ngbehavior=hsa` setting, which signoff uses. The stage is linear
+over the sweep, so the sweep now takes 5 mV steps: 17 points read the same crossing as 161 points
+(0.49028 mV against 0.49025 mV, seed 1, tt, extracted) in 28 s.
