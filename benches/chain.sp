@@ -76,13 +76,13 @@ foreach path 1 32 63
   end
 
   * headroom: vds - vdsat of each device, as magnitudes for the pfet loads
-  foreach device xm5 xm6
+  foreach device xm5a xm5b xm6a xm6b
     let margin = 1000 * (@m.xcore.xpre1.xs{$slice}.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs{$slice}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
     if margin lt $m_tail1_mv
       set m_tail1_mv = "$&margin"
     end
   end
-  foreach device xm1 xm2 xm3 xm4
+  foreach device xm1a xm1b xm2a xm2b xm3a xm3b xm4a xm4b
     let margin = 1000 * (@m.xcore.xpre1.xs{$slice}.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xpre1.xs{$slice}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
     if margin lt $m_in1_mv
       set m_in1_mv = "$&margin"

@@ -130,6 +130,12 @@ in 24 minutes on two cores:
 | wiring of the whole array (fF) | 8497 |
 | first-stage offset sigma1 of path 32, 30 samples (mV), at most 3.46 | 1.93 (tt), 1.92 (ss_hot), 1.92 (ss_cold), 1.93 (ff_hot) |
 
+The row draws the same 30 seeds at every corner, which is why its four values lie so close. A
+second set of 30 seeds (`signoff sim signoff/pre1_array.toml pre1_offset --corner tt --seed 2`)
+read 2.58 mV extracted, and the slice's schematic read 2.74 mV and 3.12 mV on the two seed sets
+(`--schematic`). The extracted and schematic samples cannot be paired, because ngspice hands out
+the mismatch draws in netlist order, which extraction changes.
+
 The tail nodes of every slice are labelled in the top cell (xs35.sa, xs35.sb), so a bench that
 instantiates the array itself can probe v(xpre1.xs35.sa) on the extracted netlist.
 
