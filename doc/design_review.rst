@@ -102,7 +102,9 @@ Later cases
      - The drawn array labels both tail nodes of every slice in its top cell (xs35.sa, xs35.sb), and
        its extracted netlist keeps them as nets xs35_sa and xs35_sb. signoff resolves
        v(xpre1.xs35.sa) onto them where a deck instantiates the array itself, but not
-       v(xcore.xpre1.xs35.sa) through nesaf_core, which is listed in signoff/pending.
+       v(xcore.xpre1.xs35.sa) through a SPICE level such as nesaf_core, which is listed in
+       signoff/pending. The chain bench still reads device parameters inside the array, which
+       works on the schematic only.
      - Scratch decks through ``signoff sim`` on the extracted array (one level resolves, two do not).
    * - R15. Each extracted finger has its own mismatch draw, and narrow fingers raise the PDK's
        factor, so a split input pair has more offset than the budget took.
