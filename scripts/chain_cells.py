@@ -31,6 +31,9 @@ VRB = 0.92656
 REPLICA_UNITS = 8
 I_REF = VRB / (REPLICA_UNITS * R1)
 TAIL1_W, TAIL1_L = 10.0, 0.5
+# series resistor of the V/R loop's compensation capacitor
+RZ = 1500.0
+RZ_LENGTH = poly_length(RZ)
 # narrow diodes need more gate drive than the wide tails, so the diodes are widened by the
 # ratio measured at tt (13 % and 14 %) until they are drawn as unit devices
 NB1_DIODE_W = round(TAIL1_W * I_REF * R1 / V_D1 * 1.13, 2)
@@ -182,12 +185,14 @@ def cmbias():
     ports = [("VDD2", "inout"), ("VSS", "inout"), ("VOC1", "in"), ("VCM2", "in"), ("NB2", "in"),
              ("NBC", "in"), ("PB2", "out"), ("RO", "out"), ("FB", "in")]
     body = pre2_body("VOC1", "VOC1", "RO", "RO", prefix="R")
-    body += mos("nfet_01v8", "M1", 0, 700, "MIR", "FB", "TAIL", "VSS", 2, 0.5,
-                "2/0.5: FB on the non-inverting side")
-    body += mos("nfet_01v8", "M2", 300, 700, "PB2", "VCM2", "TAIL", "VSS", 2, 0.5, "2/0.5")
+    body += mos("nfet_01v8", "M1", 0, 700, "MIR", "FB", "TAIL", "VSS", 4, 1,
+                "4/1: FB on the non-inverting side, long for the loop's gain at ff, 85 C")
+    body += mos("nfet_01v8", "M2", 300, 700, "PB2", "VCM2", "TAIL", "VSS", 4, 1, "4/1")
     body += mos("nfet_01v8", "M3", 0, 1000, "TAIL", "NBC", "VSS", "VSS", 2, 1, "2/1: 14.5 uA from NBC")
-    body += mos("pfet_01v8", "M4", 0, 400, "MIR", "MIR", "VDD2", "VDD2", 2, 0.5, "2/0.5")
-    body += mos("pfet_01v8", "M5", 300, 400, "PB2", "MIR", "VDD2", "VDD2", 2, 0.5, "2/0.5")
+    mirror = ("4/2, low-Vt: a pfet_01v8 diode needs 1.3 V at sf, -40 C and leaves M1 in triode "
+              "with FB at VCM2. L = 2 for the output resistance that low-Vt loses")
+    body += mos("pfet_01v8_lvt", "M4", 0, 400, "MIR", "MIR", "VDD2", "VDD2", 4, 2, mirror)
+    body += mos("pfet_01v8_lvt", "M5", 300, 400, "PB2", "MIR", "VDD2", "VDD2", 4, 2, "4/2: matched to M4")
     body += wire_cap("C3", 1200, 400, "PB2", "100f")
     return ports, schematic("replica second stage and its common-mode amplifier", ports, body)
 
@@ -218,7 +223,9 @@ def bias():
                 "a quarter tail into four R1")
     body += mos("nfet_01v8", "M15", 2100, 900, "VCM2", "NB1", "VSS", "VSS", NB1_DIODE_W, TAIL1_L,
                 "the V/R current")
-    body += mim("C1", 600, 300, "VDD2", "PV", 34, "34x34: dominant pole of the V/R loop")
+    body += mim("C1", 600, 300, "VDD2", "PZ", 34, "34x34: dominant pole of the V/R loop")
+    body += res("R9", 900, 300, "PZ", "PV", "VSS", RZ_LENGTH,
+                f"{RZ / 1000:g}k: zero on the RS pole, both from res_high_po")
     unit = "one R1 unit"
     for index in range(REPLICA_UNITS):
         top = "RS" if index == 0 else f"RR{index}"

@@ -290,17 +290,27 @@ C {lab_pin.sym} 2120 900 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {the V/R current} 2140 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 0 {name=l61 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 600 330 0 0 {name=l62 sig_type=std_logic lab=PV}
+C {lab_pin.sym} 600 330 0 0 {name=l62 sig_type=std_logic lab=PZ}
 T {34x34: dominant pole of the V/R loop} 640 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R9
+W=1.41
+L=5.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 900 270 0 0 {name=l63 sig_type=std_logic lab=PZ}
+C {lab_pin.sym} 900 330 0 0 {name=l64 sig_type=std_logic lab=PV}
+C {lab_pin.sym} 880 300 0 0 {name=l65 sig_type=std_logic lab=VSS}
+T {1.5k: zero on the RS pole, both from res_high_po} 940 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=R1
 W=1.41
 L=33.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 -330 0 0 {name=l63 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 600 -270 0 0 {name=l64 sig_type=std_logic lab=RR1}
-C {lab_pin.sym} 580 -300 0 0 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 -330 0 0 {name=l66 sig_type=std_logic lab=RS}
+C {lab_pin.sym} 600 -270 0 0 {name=l67 sig_type=std_logic lab=RR1}
+C {lab_pin.sym} 580 -300 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {one R1 unit} 640 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -300 0 0 {name=R2
 W=1.41
@@ -308,9 +318,9 @@ L=33.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 800 -330 0 0 {name=l66 sig_type=std_logic lab=RR1}
-C {lab_pin.sym} 800 -270 0 0 {name=l67 sig_type=std_logic lab=RR2}
-C {lab_pin.sym} 780 -300 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 -330 0 0 {name=l69 sig_type=std_logic lab=RR1}
+C {lab_pin.sym} 800 -270 0 0 {name=l70 sig_type=std_logic lab=RR2}
+C {lab_pin.sym} 780 -300 0 0 {name=l71 sig_type=std_logic lab=VSS}
 T {one R1 unit} 840 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -300 0 0 {name=R3
 W=1.41
@@ -318,9 +328,9 @@ L=33.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1000 -330 0 0 {name=l69 sig_type=std_logic lab=RR2}
-C {lab_pin.sym} 1000 -270 0 0 {name=l70 sig_type=std_logic lab=RR3}
-C {lab_pin.sym} 980 -300 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 -330 0 0 {name=l72 sig_type=std_logic lab=RR2}
+C {lab_pin.sym} 1000 -270 0 0 {name=l73 sig_type=std_logic lab=RR3}
+C {lab_pin.sym} 980 -300 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {one R1 unit} 1040 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -300 0 0 {name=R4
 W=1.41
@@ -328,9 +338,9 @@ L=33.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1200 -330 0 0 {name=l72 sig_type=std_logic lab=RR3}
-C {lab_pin.sym} 1200 -270 0 0 {name=l73 sig_type=std_logic lab=RR4}
-C {lab_pin.sym} 1180 -300 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 -330 0 0 {name=l75 sig_type=std_logic lab=RR3}
+C {lab_pin.sym} 1200 -270 0 0 {name=l76 sig_type=std_logic lab=RR4}
+C {lab_pin.sym} 1180 -300 0 0 {name=l77 sig_type=std_logic lab=VSS}
 T {one R1 unit} 1240 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=R5
 W=1.41
@@ -338,9 +348,9 @@ L=33.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1400 -330 0 0 {name=l75 sig_type=std_logic lab=RR4}
-C {lab_pin.sym} 1400 -270 0 0 {name=l76 sig_type=std_logic lab=RR5}
-C {lab_pin.sym} 1380 -300 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 -330 0 0 {name=l78 sig_type=std_logic lab=RR4}
+C {lab_pin.sym} 1400 -270 0 0 {name=l79 sig_type=std_logic lab=RR5}
+C {lab_pin.sym} 1380 -300 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {one R1 unit} 1440 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 0 {name=R6
 W=1.41
@@ -348,9 +358,9 @@ L=33.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1600 -330 0 0 {name=l78 sig_type=std_logic lab=RR5}
-C {lab_pin.sym} 1600 -270 0 0 {name=l79 sig_type=std_logic lab=RR6}
-C {lab_pin.sym} 1580 -300 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 -330 0 0 {name=l81 sig_type=std_logic lab=RR5}
+C {lab_pin.sym} 1600 -270 0 0 {name=l82 sig_type=std_logic lab=RR6}
+C {lab_pin.sym} 1580 -300 0 0 {name=l83 sig_type=std_logic lab=VSS}
 T {one R1 unit} 1640 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 -300 0 0 {name=R7
 W=1.41
@@ -358,9 +368,9 @@ L=33.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1800 -330 0 0 {name=l81 sig_type=std_logic lab=RR6}
-C {lab_pin.sym} 1800 -270 0 0 {name=l82 sig_type=std_logic lab=RR7}
-C {lab_pin.sym} 1780 -300 0 0 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 -330 0 0 {name=l84 sig_type=std_logic lab=RR6}
+C {lab_pin.sym} 1800 -270 0 0 {name=l85 sig_type=std_logic lab=RR7}
+C {lab_pin.sym} 1780 -300 0 0 {name=l86 sig_type=std_logic lab=VSS}
 T {one R1 unit} 1840 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -300 0 0 {name=R8
 W=1.41
@@ -368,9 +378,9 @@ L=33.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2000 -330 0 0 {name=l84 sig_type=std_logic lab=RR7}
-C {lab_pin.sym} 2000 -270 0 0 {name=l85 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1980 -300 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2000 -330 0 0 {name=l87 sig_type=std_logic lab=RR7}
+C {lab_pin.sym} 2000 -270 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1980 -300 0 0 {name=l89 sig_type=std_logic lab=VSS}
 T {one R1 unit} 2040 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -700 0 0 {name=R11
 W=1.41
@@ -378,9 +388,9 @@ L=33.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 -730 0 0 {name=l87 sig_type=std_logic lab=VDD1}
-C {lab_pin.sym} 600 -670 0 0 {name=l88 sig_type=std_logic lab=VO1}
-C {lab_pin.sym} 580 -700 0 0 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 -730 0 0 {name=l90 sig_type=std_logic lab=VDD1}
+C {lab_pin.sym} 600 -670 0 0 {name=l91 sig_type=std_logic lab=VO1}
+C {lab_pin.sym} 580 -700 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {one R1 unit} 640 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -700 0 0 {name=R12
 W=1.41
@@ -388,9 +398,9 @@ L=33.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 800 -730 0 0 {name=l90 sig_type=std_logic lab=VO1}
-C {lab_pin.sym} 800 -670 0 0 {name=l91 sig_type=std_logic lab=VO2}
-C {lab_pin.sym} 780 -700 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 -730 0 0 {name=l93 sig_type=std_logic lab=VO1}
+C {lab_pin.sym} 800 -670 0 0 {name=l94 sig_type=std_logic lab=VO2}
+C {lab_pin.sym} 780 -700 0 0 {name=l95 sig_type=std_logic lab=VSS}
 T {one R1 unit} 840 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -700 0 0 {name=R13
 W=1.41
@@ -398,9 +408,9 @@ L=33.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1000 -730 0 0 {name=l93 sig_type=std_logic lab=VO2}
-C {lab_pin.sym} 1000 -670 0 0 {name=l94 sig_type=std_logic lab=VO3}
-C {lab_pin.sym} 980 -700 0 0 {name=l95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 -730 0 0 {name=l96 sig_type=std_logic lab=VO2}
+C {lab_pin.sym} 1000 -670 0 0 {name=l97 sig_type=std_logic lab=VO3}
+C {lab_pin.sym} 980 -700 0 0 {name=l98 sig_type=std_logic lab=VSS}
 T {one R1 unit} 1040 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -700 0 0 {name=R14
 W=1.41
@@ -408,9 +418,9 @@ L=33.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1200 -730 0 0 {name=l96 sig_type=std_logic lab=VO3}
-C {lab_pin.sym} 1200 -670 0 0 {name=l97 sig_type=std_logic lab=VOC1}
-C {lab_pin.sym} 1180 -700 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 -730 0 0 {name=l99 sig_type=std_logic lab=VO3}
+C {lab_pin.sym} 1200 -670 0 0 {name=l100 sig_type=std_logic lab=VOC1}
+C {lab_pin.sym} 1180 -700 0 0 {name=l101 sig_type=std_logic lab=VSS}
 T {one R1 unit} 1240 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 -700 0 0 {name=R21
 W=1.41
@@ -418,7 +428,7 @@ L=140.69
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1600 -730 0 0 {name=l99 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 1600 -670 0 0 {name=l100 sig_type=std_logic lab=VCM2}
-C {lab_pin.sym} 1580 -700 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 -730 0 0 {name=l102 sig_type=std_logic lab=VDD2}
+C {lab_pin.sym} 1600 -670 0 0 {name=l103 sig_type=std_logic lab=VCM2}
+C {lab_pin.sym} 1580 -700 0 0 {name=l104 sig_type=std_logic lab=VSS}
 T {0.5 V at the V/R current} 1640 -680 0 0 0.2 0.2 {}

@@ -142,14 +142,14 @@ C {lab_pin.sym} 1400 -330 0 0 {name=l29 sig_type=std_logic lab=RO}
 C {lab_pin.sym} 1400 -270 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {estimate: wire load on RO} 1440 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M1
-L=0.5
-W=2
+L=1
+W=4
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -158,16 +158,16 @@ C {lab_pin.sym} 20 670 0 0 {name=l31 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} -20 700 0 0 {name=l32 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 20 730 0 0 {name=l33 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 700 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {2/0.5: FB on the non-inverting side} 40 720 0 0 0.2 0.2 {}
+T {4/1: FB on the non-inverting side, long for the loop's gain at ff, 85 C} 40 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=M2
-L=0.5
-W=2
+L=1
+W=4
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -176,7 +176,7 @@ C {lab_pin.sym} 320 670 0 0 {name=l35 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 280 700 0 0 {name=l36 sig_type=std_logic lab=VCM2}
 C {lab_pin.sym} 320 730 0 0 {name=l37 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 320 700 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {2/0.5} 340 720 0 0 0.2 0.2 {}
+T {4/1} 340 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M3
 L=1
 W=2
@@ -195,42 +195,42 @@ C {lab_pin.sym} -20 1000 0 0 {name=l40 sig_type=std_logic lab=NBC}
 C {lab_pin.sym} 20 1030 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1000 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {2/1: 14.5 uA from NBC} 40 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=M4
-L=0.5
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M4
+L=2
+W=4
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 20 430 0 0 {name=l43 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} -20 400 0 0 {name=l44 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 20 370 0 0 {name=l45 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} 20 400 0 0 {name=l46 sig_type=std_logic lab=VDD2}
-T {2/0.5} 40 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=M5
-L=0.5
-W=2
+T {4/2, low-Vt: a pfet_01v8 diode needs 1.3 V at sf, -40 C and leaves M1 in triode with FB at VCM2. L = 2 for the output resistance that low-Vt loses} 40 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=M5
+L=2
+W=4
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 320 430 0 0 {name=l47 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 280 400 0 0 {name=l48 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 320 370 0 0 {name=l49 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} 320 400 0 0 {name=l50 sig_type=std_logic lab=VDD2}
-T {2/0.5} 340 420 0 0 0.2 0.2 {}
+T {4/2: matched to M4} 340 420 0 0 0.2 0.2 {}
 C {capa.sym} 1200 400 0 0 {name=C3
 m=1
 value=100f
