@@ -30,17 +30,18 @@ VRB = 0.92656
 # the V/R loop's replica is eight R1 units in series
 REPLICA_UNITS = 8
 I_REF = VRB / (REPLICA_UNITS * R1)
-TAIL1_W, TAIL1_L = 10.0, 0.5
+# 20 um tails keep 70 mV of headroom at ss, -40 C with low resistors (10 um kept 31 mV)
+TAIL1_W, TAIL1_L = 20.0, 0.5
 # series resistor of the V/R loop's compensation capacitor
 RZ = 1500.0
 RZ_LENGTH = poly_length(RZ)
-# narrow diodes need more gate drive than the wide tails, so the diodes are widened by the
-# ratio measured at tt (13 % and 14 %) until they are drawn as unit devices
-NB1_DIODE_W = round(TAIL1_W * I_REF * R1 / V_D1 * 1.13, 2)
+# At 5 um the NB1 diode needs no narrow-width correction: I_t R1 reads 0.458 V at tt
+NB1_DIODE_W = round(TAIL1_W * I_REF * R1 / V_D1, 2)
 
 # second stage
 TAIL2_W, TAIL2_L = 7.5, 0.5
 TAIL2_RATIO = 5.0
+# the narrow NB2 diode needs more gate drive than the wide tails: widened by the ratio measured at tt
 NB2_DIODE_W = round(TAIL2_W / TAIL2_RATIO * 1.14, 2)
 RL2 = 16000.0
 RL2_LENGTH = poly_length(RL2)

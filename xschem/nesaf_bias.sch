@@ -200,13 +200,13 @@ C {lab_pin.sym} 1520 600 0 0 {name=l40 sig_type=std_logic lab=VDD2}
 T {8/1: V/R sources, 14.5 uA with RS at VRB} 1540 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M11
 L=0.5
-W=2.91
+W=5.15
 nf=1
 mult=1
-ad=0.8439
-pd=6.4
-as=0.8439
-ps=6.4
+ad=1.4935
+pd=10.88
+as=1.4935
+ps=10.88
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -215,7 +215,7 @@ C {lab_pin.sym} 920 870 0 0 {name=l41 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 880 900 0 0 {name=l42 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 920 930 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 900 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {2.91/0.5: tail/3.885, I_t R1 = V_D1} 940 920 0 0 0.2 0.2 {}
+T {5.15/0.5: tail/3.885, I_t R1 = V_D1} 940 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M12
 L=0.5
 W=1.71
@@ -254,13 +254,13 @@ C {lab_pin.sym} 1520 900 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {2/1} 1540 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M14
 L=0.5
-W=2.83
+W=5.0
 nf=1
 mult=1
-ad=0.8207
-pd=6.24
-as=0.8207
-ps=6.24
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -272,13 +272,13 @@ C {lab_pin.sym} 1820 900 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {a quarter tail into four R1} 1840 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M15
 L=0.5
-W=2.91
+W=5.15
 nf=1
 mult=1
-ad=0.8439
-pd=6.4
-as=0.8439
-ps=6.4
+ad=1.4935
+pd=10.88
+as=1.4935
+ps=10.88
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8

@@ -91,13 +91,13 @@ C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {8/0.23: sigma_Vt 3.2 mV} 940 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5
 L=0.5
-W=10.0
+W=20.0
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -106,16 +106,16 @@ C {lab_pin.sym} 20 270 0 0 {name=l17 sig_type=std_logic lab=SA}
 C {lab_pin.sym} -20 300 0 0 {name=l18 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 20 330 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {10.0/0.5: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 40 320 0 0 0.2 0.2 {}
+T {20.0/0.5: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 40 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M6
 L=0.5
-W=10.0
+W=20.0
 nf=1
 mult=1
-ad=2.9
-pd=20.58
-as=2.9
-ps=20.58
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -124,7 +124,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l21 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 580 300 0 0 {name=l22 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 620 330 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 300 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {10.0/0.5: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 640 320 0 0 0.2 0.2 {}
+T {20.0/0.5: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 640 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R1
 W=1.41
 L=33.5
