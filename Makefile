@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists ramp test clean
+.PHONY: all netlists ramp test crossings clean
 
 all: netlists ramp
 
@@ -24,6 +24,18 @@ ramp: netlists
 test: netlists
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# Each block's shortest bench at the crossing corners, one run at a time; outside CI
+CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/crossings.toml)
+CROSSING_BENCHES := replica chain tap comp
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
+	    > build/crossings/$$bench-$$corner.txt 2>&1; cat build/crossings/$$bench-$$corner.txt; \
+	done; done
 
 clean:
 	rm -rf build
