@@ -190,10 +190,10 @@ def cmbias():
                 "4/1: FB on the non-inverting side, long for the loop's gain at ff, 85 C")
     body += mos("nfet_01v8", "M2", 300, 700, "PB2", "VCM2", "TAIL", "VSS", 4, 1, "4/1")
     body += mos("nfet_01v8", "M3", 0, 1000, "TAIL", "NBC", "VSS", "VSS", 2, 1, "2/1: 14.5 uA from NBC")
-    mirror = ("4/2, low-Vt: a pfet_01v8 diode needs 1.3 V at sf, -40 C and leaves M1 in triode "
-              "with FB at VCM2. L = 2 for the output resistance that low-Vt loses")
-    body += mos("pfet_01v8_lvt", "M4", 0, 400, "MIR", "MIR", "VDD2", "VDD2", 4, 2, mirror)
-    body += mos("pfet_01v8_lvt", "M5", 300, 400, "PB2", "MIR", "VDD2", "VDD2", 4, 2, "4/2: matched to M4")
+    mirror = ("8/4, low-Vt: a pfet_01v8 diode needs 1.3 V at sf, -40 C and leaves M1 in triode "
+              "with FB at VCM2. L = 4 for the output resistance that low-Vt loses")
+    body += mos("pfet_01v8_lvt", "M4", 0, 400, "MIR", "MIR", "VDD2", "VDD2", 8, 4, mirror)
+    body += mos("pfet_01v8_lvt", "M5", 300, 400, "PB2", "MIR", "VDD2", "VDD2", 8, 4, "8/4: matched to M4")
     body += wire_cap("C3", 1200, 400, "PB2", "100f")
     return ports, schematic("replica second stage and its common-mode amplifier", ports, body)
 

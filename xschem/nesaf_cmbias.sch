@@ -196,14 +196,14 @@ C {lab_pin.sym} 20 1030 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1000 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {2/1: 14.5 uA from NBC} 40 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M4
-L=2
-W=4
+L=4
+W=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -212,16 +212,16 @@ C {lab_pin.sym} 20 430 0 0 {name=l43 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} -20 400 0 0 {name=l44 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 20 370 0 0 {name=l45 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} 20 400 0 0 {name=l46 sig_type=std_logic lab=VDD2}
-T {4/2, low-Vt: a pfet_01v8 diode needs 1.3 V at sf, -40 C and leaves M1 in triode with FB at VCM2. L = 2 for the output resistance that low-Vt loses} 40 420 0 0 0.2 0.2 {}
+T {8/4, low-Vt: a pfet_01v8 diode needs 1.3 V at sf, -40 C and leaves M1 in triode with FB at VCM2. L = 4 for the output resistance that low-Vt loses} 40 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=M5
-L=2
-W=4
+L=4
+W=8
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -230,7 +230,7 @@ C {lab_pin.sym} 320 430 0 0 {name=l47 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 280 400 0 0 {name=l48 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 320 370 0 0 {name=l49 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} 320 400 0 0 {name=l50 sig_type=std_logic lab=VDD2}
-T {4/2: matched to M4} 340 420 0 0 0.2 0.2 {}
+T {8/4: matched to M4} 340 420 0 0 0.2 0.2 {}
 C {capa.sym} 1200 400 0 0 {name=C3
 m=1
 value=100f
