@@ -72,3 +72,54 @@ pfet_01v8_lvt. PB2 sits at 1.02 V at tt and 0.70 V at ss_cold, the loop gain is 
 every corner, and its phase margin is 86 deg or more (`signoff sim signoff/nesaf.toml replica`
 at each corner). The same run had the replica bench reading its AC results from plots by
 number, which it now keeps in variables like the other benches.
+
+## Common-mode loop without gain at sf, -40 C
+
+At sf, 1.7 V, -40 C with high resistors (`signoff sim crossings/crossings.toml replica --corner
+sf_cold_rhigh_17`, schematic, commit 9501229) the replica loop never crossed unity and the run
+was void. The common-mode amplifier's pfet_01v8 diode needed 1.30 V of gate drive for its 6.3 uA there, so MIR
+sat at 0.40 V. The amplifier's tail sat at 0.38 V, which left its input device M1 with 17 mV
+across it (operating point of the same deck). The amplifier had no gain, and the loop settled
+where the replica's loads were fully on, with the replica output at 1.383 V and its loads 58 mV
+into triode. The mirror is now an 8/4 pfet_01v8_lvt pair and the inputs are 4/1. The loop gain is
+21.2 dB (ff, 1.7 V, 85 C, low resistors) to 38.5 dB (fs, -40 C, high resistors) over the locked
+and crossing corners, with 73.4 deg of phase margin or more (commit 853f33c). The long devices
+recover the loop gain that a low-Vt mirror's output resistance loses at the hot corners, which
+was 18.5 dB at ff, 1.7 V, 85 C with 2/0.5 devices.
+
+## V/R loop phase margin at ff, -40 C
+
+The V/R loop had 56.8 deg of phase margin at ff, 1.9 V, -40 C with high resistors, and 57.4 deg at
+1.7 V (`signoff sim crossings/crossings.toml replica`, schematic, commit 9501229). Its second pole
+sits at RS, where the 64 kohm replica string meets its own capacitance and the OTA's gate (about
+67 MHz at tt, from the phase at the 30 MHz crossing). Cold and fast devices raise the crossing
+toward it. A 1.5 kohm res_high_po in series with the 34x34 MIM capacitor puts a zero near that
+pole, and because both are res_high_po they move together over the resistor corners. The phase
+margin is now 93.0 deg or more at every locked and crossing corner, and the start-up takes 1.54 us
+to 1.90 us (commit 853f33c).
+
+## First-stage tail headroom at ss, -40 C with low resistors
+
+The chain bench read 31.7 mV of tail headroom at ss, 1.7 V, -40 C with low resistors and 38.0 mV
+at fs, 1.7 V, 85 C with low resistors (`signoff sim crossings/crossings.toml chain`, schematic,
+commit 793a155). The V/R loop holds I_t R1 at 0.45 V, so low resistors raise the tail current
+(72 uA at ss, -40 C), and a 10/0.5 tail then needs about 0.1 V while the input pair's source sits
+only 0.15 V above ground with the gates at 0.95 V. The tails are now 20/0.5. The NB1 diode is
+twice as wide too, at 5.15 um, and there it needs no narrow-width correction. With the old 13 %
+factor the drop I_t R1 read 0.399 V at tt instead of 0.45 V, and 0.458 V without it (operating
+point of the replica deck). The tail headroom is now 58.3 mV at ss, -40 C with low resistors and
+72.7 mV at fs, 85 C with low resistors, and 47.8 mV at the worst crossing, fs, -40 C with low
+resistors, at full scale (commit 853f33c). The chain gain at ff, 1.7 V, 85 C with low resistors is
+17.3.
+
+## Chain bench run time
+
+The chain bench ran the whole core, and every DC point of its threshold sweeps carried the 63
+comparators' latches. With KLU it took 427 s at tt, 466 s at ss_hot and 489 s at ff_hot (commit
+9501229, `signoff sim signoff/nesaf.toml chain`). The bench now builds the chain itself and loads
+each second stage with nesaf_comp's input stage in reset (input pair, tail, precharge and flip
+devices with CK low), which is what the core presents with the clock held low. On the same
+design at tt the figures agree to five digits (gain 23.238, bandwidth 339.10 MHz, tail headroom
+77.934 mV) and the run took 73 s. At commit 853f33c it took 88 s at tt, 86 s at ss_hot, 81 s at
+ss_cold and 71 s at ff_hot, with other runs sharing the machine. Dynamic gmin stepping still
+starts at every DC point, so the latches were not its only cause.
