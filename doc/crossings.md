@@ -1,0 +1,197 @@
+# Crossing corners
+
+The locked corners pair slow devices with high resistors and capacitors and fast devices with low
+ones. The specification's ranges also allow the other pairings, the skewed n/p processes and the
+fast corner at low supply, and these are where the bias loops and the first stage's headroom are
+weakest. We run each block's shortest bench there once, outside CI, with `make crossings`. It runs
+`signoff sim crossings/crossings.toml BENCH --corner CORNER` for the replica, chain, tap and comp
+benches, one run at a time, and keeps each run's output in `build/crossings/`.
+
+`crossings/crossings.toml` includes `signoff/nesaf.toml`, so the benches, cells and rows are the
+project's own, and adds the corners below. Corners of an included file and of the including one
+add up, and `signoff validate` accepts the result. The file sits outside `signoff/` because CI
+runs every configuration there.
+
+| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_rlow_17 | ss | 1.7 | -40 | low |
+| ss_hot_rlow_17 | ss | 1.7 | 85 | low |
+| ff_cold_rhigh_17 | ff | 1.7 | -40 | high |
+| ff_hot_rhigh_17 | ff | 1.7 | 85 | high |
+| ff_cold_rlow_17 | ff | 1.7 | -40 | low |
+| ff_hot_rlow_17 | ff | 1.7 | 85 | low |
+| ff_cold_rhigh_19 | ff | 1.9 | -40 | high |
+| ff_hot_rhigh_19 | ff | 1.9 | 85 | high |
+| ff_cold_rlow_19 | ff | 1.9 | -40 | low |
+| sf_cold_rhigh_17 | sf | 1.7 | -40 | high |
+| sf_hot_rhigh_17 | sf | 1.7 | 85 | high |
+| sf_cold_rlow_17 | sf | 1.7 | -40 | low |
+| sf_hot_rlow_17 | sf | 1.7 | 85 | low |
+| fs_cold_rhigh_17 | fs | 1.7 | -40 | high |
+| fs_hot_rhigh_17 | fs | 1.7 | 85 | high |
+| fs_cold_rlow_17 | fs | 1.7 | -40 | low |
+| fs_hot_rlow_17 | fs | 1.7 | 85 | low |
+
+## Results
+
+Every figure below comes from the schematics, with junction areas and estimated wire loads,
+because no block is drawn yet. Each was made by `signoff sim crossings/crossings.toml BENCH
+--corner CORNER` at the commit named above its table. The locked corners come first for
+comparison. A void entry is a run that gave no value.
+
+A corner takes about 20 s for the replica bench, 1 to 2 min for the chain, 3 to 4 min for the tap
+bench and 2.5 to 3.5 min for the comparator on one core of a shared machine, so `make crossings`
+runs for a little over two hours.
+
+### Bias loops
+
+Replica bench, commit 853f33c. The V/R loop is the first stage's tail loop in `nesaf_bias`, and
+the common-mode loop is the replica loop in `nesaf_cmbias`. Loop gains are read at 1 kHz.
+
+| Corner | V/R PM (deg) | common-mode PM (deg) | V/R loop gain (dB) | common-mode loop gain (dB) | start-up (ns) |
+|---|---|---|---|---|---|
+| tt | 97 | 78.8 | 55.4 | 34.3 | 1675 |
+| ss_hot | 98 | 79.3 | 53.7 | 33.9 | 1832 |
+| ss_cold | 97.3 | 73.8 | 54.1 | 36.9 | 1905 |
+| ff_hot | 95.3 | 86 | 54.7 | 23.5 | 1538 |
+| ss_cold_rlow_17 | 94 | 77 | 50.9 | 34.2 | 1710 |
+| ss_hot_rlow_17 | 93.3 | 82 | 51.4 | 31.5 | 1662 |
+| ff_cold_rhigh_17 | 94.7 | 75.6 | 53.6 | 36.1 | 1719 |
+| ff_hot_rhigh_17 | 99.3 | 84.4 | 53 | 24.2 | 1704 |
+| ff_cold_rlow_17 | 94.6 | 78.6 | 50.8 | 34.3 | 1558 |
+| ff_hot_rlow_17 | 95 | 87.8 | 50.9 | 21.2 | 1559 |
+| ff_cold_rhigh_19 | 94.1 | 74.8 | 58.3 | 36.8 | 1704 |
+| ff_hot_rhigh_19 | 99.4 | 83.2 | 56.1 | 25.7 | 1683 |
+| ff_cold_rlow_19 | 94.9 | 77.8 | 56.8 | 35 | 1544 |
+| sf_cold_rhigh_17 | 95.9 | 75.7 | 47.7 | 34.3 | 1735 |
+| sf_hot_rhigh_17 | 98.1 | 81.9 | 50.7 | 30.5 | 1718 |
+| sf_cold_rlow_17 | 93 | 78.8 | 41.8 | 32 | 1570 |
+| sf_hot_rlow_17 | 93.7 | 84.3 | 47.4 | 28.4 | 1566 |
+| fs_cold_rhigh_17 | 97.7 | 73.4 | 56.5 | 38.5 | 1887 |
+| fs_hot_rhigh_17 | 98.8 | 80.3 | 55 | 30.5 | 1807 |
+| fs_cold_rlow_17 | 94.7 | 76.6 | 54.4 | 36.5 | 1697 |
+| fs_hot_rlow_17 | 94 | 83.4 | 53.2 | 27.7 | 1647 |
+
+### Preamplifier chain
+
+Chain bench, commit 853f33c. Gain, bandwidth, A1 and A2 are the worst of the paths of T_1, T_32
+and T_63, and VCM2 is the second stages' mean output common mode there.
+
+| Corner | gain | bandwidth (MHz) | A1 | A2 | VCM2 (V) |
+|---|---|---|---|---|---|
+| tt | 23.7 | 337 | 3.37 | 7.05 | 1.29 |
+| ss_hot | 21 | 276 | 3.17 | 6.63 | 1.19 |
+| ss_cold | 33.6 | 294 | 4 | 8.38 | 1.2 |
+| ff_hot | 17.8 | 398 | 2.9 | 6.14 | 1.38 |
+| ss_cold_rlow_17 | 28.1 | 410 | 3.76 | 7.48 | 1.2 |
+| ss_hot_rlow_17 | 17.9 | 388 | 3.01 | 5.94 | 1.2 |
+| ff_cold_rhigh_17 | 31.1 | 302 | 3.72 | 8.36 | 1.19 |
+| ff_hot_rhigh_17 | 19.9 | 283 | 3.01 | 6.62 | 1.19 |
+| ff_cold_rlow_17 | 26.7 | 422 | 3.54 | 7.56 | 1.19 |
+| ff_hot_rlow_17 | 17.3 | 397 | 2.88 | 6.01 | 1.19 |
+| ff_cold_rhigh_19 | 32.1 | 303 | 3.75 | 8.57 | 1.37 |
+| ff_hot_rhigh_19 | 20.5 | 283 | 3.03 | 6.77 | 1.38 |
+| ff_cold_rlow_19 | 27.6 | 423 | 3.56 | 7.74 | 1.38 |
+| sf_cold_rhigh_17 | 31.6 | 304 | 3.84 | 8.23 | 1.19 |
+| sf_hot_rhigh_17 | 20.1 | 285 | 3.08 | 6.52 | 1.19 |
+| sf_cold_rlow_17 | 27 | 425 | 3.63 | 7.43 | 1.19 |
+| sf_hot_rlow_17 | 17.3 | 402 | 2.94 | 5.91 | 1.19 |
+| fs_cold_rhigh_17 | 33.1 | 293 | 3.89 | 8.49 | 1.2 |
+| fs_hot_rhigh_17 | 20.9 | 274 | 3.11 | 6.72 | 1.19 |
+| fs_cold_rlow_17 | 27.8 | 408 | 3.67 | 7.59 | 1.2 |
+| fs_hot_rlow_17 | 17.8 | 384 | 2.96 | 6.03 | 1.2 |
+
+The margins are vds - vdsat in mV, the worst device of each class. The balanced columns are
+taken at the three thresholds, and the full-scale columns with the input at +0.5 V and -0.5 V.
+
+| Corner | tail 1 | input 1 | input 2 | tail 2 | load 2 | tail 1, full scale | input 1, full scale |
+|---|---|---|---|---|---|---|---|
+| tt | 107 | 655 | 683 | 317 | 232 | 104 | 200 |
+| ss_hot | 106 | 524 | 648 | 220 | 206 | 103 | 67.7 |
+| ss_cold | 77.3 | 607 | 759 | 207 | 238 | 74 | 122 |
+| ff_hot | 128 | 710 | 625 | 414 | 254 | 125 | 274 |
+| ss_cold_rlow_17 | 58.3 | 619 | 762 | 181 | 214 | 54.8 | 136 |
+| ss_hot_rlow_17 | 79.5 | 534 | 652 | 181 | 180 | 76.3 | 77.6 |
+| ff_cold_rhigh_17 | 121 | 588 | 702 | 270 | 291 | 118 | 132 |
+| ff_hot_rhigh_17 | 150 | 504 | 597 | 283 | 285 | 147 | 69.4 |
+| ff_cold_rlow_17 | 102 | 598 | 708 | 243 | 268 | 98.8 | 143 |
+| ff_hot_rlow_17 | 124 | 513 | 604 | 245 | 263 | 121 | 77.9 |
+| ff_cold_rhigh_19 | 125 | 785 | 719 | 439 | 296 | 122 | 327 |
+| ff_hot_rhigh_19 | 154 | 701 | 617 | 452 | 283 | 151 | 266 |
+| ff_cold_rlow_19 | 106 | 794 | 727 | 412 | 268 | 103 | 338 |
+| sf_cold_rhigh_17 | 128 | 572 | 693 | 277 | 318 | 125 | 110 |
+| sf_hot_rhigh_17 | 157 | 488 | 587 | 289 | 306 | 154 | 48.9 |
+| sf_cold_rlow_17 | 109 | 582 | 700 | 250 | 294 | 105 | 122 |
+| sf_hot_rlow_17 | 131 | 496 | 594 | 250 | 282 | 128 | 56.9 |
+| fs_cold_rhigh_17 | 69.9 | 622 | 768 | 200 | 199 | 66.6 | 140 |
+| fs_hot_rhigh_17 | 98.7 | 540 | 658 | 213 | 171 | 95.7 | 86.7 |
+| fs_cold_rlow_17 | 51.3 | 635 | 771 | 174 | 174 | 47.8 | 154 |
+| fs_hot_rlow_17 | 72.7 | 551 | 663 | 176 | 146 | 69.6 | 97.1 |
+
+### Comparator
+
+Comp bench, commit 793a155, at the crossing corners. The comparator, its clock driver and the
+bench have not changed since. The energy budget of 180 fJ is a typical figure, so the runs above it at 1.9 V and -40 C
+are recorded but break nothing.
+
+| Corner | wrong decisions | latest TH (ns) | earliest TH (ns) | clock skew (ps) | energy (fJ) |
+|---|---|---|---|---|---|
+| ss_cold_rlow_17 | 0 | 0.897 | 0.473 | 19.4 | 143 |
+| ss_hot_rlow_17 | 0 | 0.784 | 0.462 | 11.2 | 160 |
+| ff_cold_rhigh_17 | 0 | 0.53 | 0.321 | 19.7 | 142 |
+| ff_hot_rhigh_17 | 0 | 0.501 | 0.318 | 10.8 | 160 |
+| ff_cold_rlow_17 | 0 | 0.53 | 0.321 | 19.7 | 142 |
+| ff_hot_rlow_17 | 0 | 0.501 | 0.318 | 10.8 | 160 |
+| ff_cold_rhigh_19 | 0 | 0.405 | 0.267 | 17 | 182 |
+| ff_hot_rhigh_19 | 0 | 0.418 | 0.273 | 10 | 203 |
+| ff_cold_rlow_19 | 0 | 0.405 | 0.267 | 17 | 182 |
+| sf_cold_rhigh_17 | 0 | 0.704 | 0.416 | 23.6 | 133 |
+| sf_hot_rhigh_17 | 0 | 0.583 | 0.382 | 15.3 | 149 |
+| sf_cold_rlow_17 | 0 | 0.704 | 0.416 | 23.6 | 133 |
+| sf_hot_rlow_17 | 0 | 0.583 | 0.382 | 15.3 | 149 |
+| fs_cold_rhigh_17 | 0 | 0.691 | 0.368 | 11 | 152 |
+| fs_hot_rhigh_17 | 0 | 0.669 | 0.383 | 5.81 | 172 |
+| fs_cold_rlow_17 | 0 | 0.691 | 0.368 | 11 | 152 |
+| fs_hot_rlow_17 | 0 | 0.669 | 0.383 | 5.81 | 172 |
+
+### Ladder
+
+Tap bench, commit 853f33c. The figure is the largest tap error at the four decisions after a
+full-scale step, against the row's 3.9 mV.
+
+| Corner | tap error (mV) |
+|---|---|
+| ss_cold_rlow_17 | 0.015 |
+| ss_hot_rlow_17 | 0.0415 |
+| ff_cold_rhigh_17 | 0.0301 |
+| ff_hot_rhigh_17 | 0.0566 |
+| ff_cold_rlow_17 | 0.011 |
+| ff_hot_rlow_17 | 0.0192 |
+| ff_cold_rhigh_19 | 0.0922 |
+| ff_hot_rhigh_19 | 0.0993 |
+| ff_cold_rlow_19 | 0.108 |
+| sf_cold_rhigh_17 | 0.0309 |
+| sf_hot_rhigh_17 | 0.0748 |
+| sf_cold_rlow_17 | 0.0191 |
+| sf_hot_rlow_17 | 0.0542 |
+| fs_cold_rhigh_17 | 0.0404 |
+| fs_hot_rhigh_17 | 0.0719 |
+| fs_cold_rlow_17 | 0.0478 |
+| fs_hot_rlow_17 | 0.0359 |
+
+## Cases that broke and were mended
+
+The first runs at the crossings were made on commit 9501229 unless the table says otherwise. Each
+case is traced in `doc/failures.md`.
+
+| Case | Before | Fix | After (commit 853f33c) |
+|---|---|---|---|
+| common-mode loop, sf, 1.7 V, -40 C, high resistors | run void: no unity crossing; the replica output at 1.383 V with its loads 58 mV into triode (operating point of the same deck) | low-Vt 8/4 mirror and 4/1 inputs in the common-mode amplifier | loop gain 34.3 dB, 75.7 deg; VCM2 1.187 V, loads 318 mV clear of triode |
+| V/R loop, ff, 1.9 V, -40 C, high resistors | 56.8 deg (57.4 deg at 1.7 V) | 1.5 kohm res_high_po in series with the compensation capacitor | 94.1 deg (94.7 deg at 1.7 V) |
+| first-stage tails, ss, 1.7 V, -40 C, low resistors | 31.7 mV (chain bench, commit 793a155) | 20/0.5 tails, NB1 diode without the narrow-width factor | 58.3 mV |
+| first-stage tails, fs, 1.7 V, 85 C, low resistors | 38.0 mV (chain bench, commit 793a155) | the same | 72.7 mV |
+
+The smallest tail margin over all corners is now 47.8 mV, at fs, -40 C with low resistors and
+full-scale input. Rows replica_pm, chain_m_tail1 and chain_m_tail1_full_scale check the same
+quantities at the locked corners in CI. The crossing corners are only in this configuration, so
+CI does not repeat them.
