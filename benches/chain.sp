@@ -25,7 +25,7 @@ rinn inn_source VINN 50
 
 * The chain as nesaf_core connects it, with the clock held low. Each second stage drives what a
 * comparator in reset presents, its input stage from nesaf_comp's own devices, so that no DC
-* point carries the output latches (whose metastable point forced gmin stepping at every step).
+* point carries the output latches.
 xladder VRT VRB 0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
 + TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31
 + TAP32 TAP33 TAP34 TAP35 TAP36 TAP37 TAP38 TAP39 TAP40 TAP41 TAP42 TAP43 TAP44 TAP45 TAP46 TAP47
@@ -186,7 +186,8 @@ xm7 VSS fn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 
 * Headroom probes. The first array will be drawn and its devices renumbered, so its margins come
 * from node voltages: each probe is a kit device of the slice's size whose drain, gate and source
-* follow the slice's nodes, and gives the vdsat that the slice's device has.
+* follow the slice's nodes, and gives the vdsat that the slice's device has. Their sizes must
+* follow nesaf_pre1's (pairs 8/0.23, tails 20/0.5).
 .subckt headroom_probe drain gate source W=1 L=1
 ed d 0 drain 0 1
 eg g 0 gate 0 1
@@ -200,22 +201,22 @@ xprobe1_m1 O1N VINP xpre1.xs4.sa headroom_probe W=8 L=0.23
 xprobe1_m2 O1P TAP4 xpre1.xs4.sa headroom_probe W=8 L=0.23
 xprobe1_m3 O1P VINN xpre1.xs4.sb headroom_probe W=8 L=0.23
 xprobe1_m4 O1N TAP66 xpre1.xs4.sb headroom_probe W=8 L=0.23
-xprobe1_m5 xpre1.xs4.sa NB1 0 headroom_probe W=10 L=0.5
-xprobe1_m6 xpre1.xs4.sb NB1 0 headroom_probe W=10 L=0.5
+xprobe1_m5 xpre1.xs4.sa NB1 0 headroom_probe W=20 L=0.5
+xprobe1_m6 xpre1.xs4.sb NB1 0 headroom_probe W=20 L=0.5
 * slice of T_32
 xprobe32_m1 O32N VINP xpre1.xs35.sa headroom_probe W=8 L=0.23
 xprobe32_m2 O32P TAP35 xpre1.xs35.sa headroom_probe W=8 L=0.23
 xprobe32_m3 O32P VINN xpre1.xs35.sb headroom_probe W=8 L=0.23
 xprobe32_m4 O32N TAP35 xpre1.xs35.sb headroom_probe W=8 L=0.23
-xprobe32_m5 xpre1.xs35.sa NB1 0 headroom_probe W=10 L=0.5
-xprobe32_m6 xpre1.xs35.sb NB1 0 headroom_probe W=10 L=0.5
+xprobe32_m5 xpre1.xs35.sa NB1 0 headroom_probe W=20 L=0.5
+xprobe32_m6 xpre1.xs35.sb NB1 0 headroom_probe W=20 L=0.5
 * slice of T_63
 xprobe63_m1 O63N VINP xpre1.xs66.sa headroom_probe W=8 L=0.23
 xprobe63_m2 O63P TAP66 xpre1.xs66.sa headroom_probe W=8 L=0.23
 xprobe63_m3 O63P VINN xpre1.xs66.sb headroom_probe W=8 L=0.23
 xprobe63_m4 O63N TAP4 xpre1.xs66.sb headroom_probe W=8 L=0.23
-xprobe63_m5 xpre1.xs66.sa NB1 0 headroom_probe W=10 L=0.5
-xprobe63_m6 xpre1.xs66.sb NB1 0 headroom_probe W=10 L=0.5
+xprobe63_m5 xpre1.xs66.sa NB1 0 headroom_probe W=20 L=0.5
+xprobe63_m6 xpre1.xs66.sb NB1 0 headroom_probe W=20 L=0.5
 
 .control
 save v(O1P) v(O1N) v(Q1P) v(Q1N) v(O32P) v(O32N) v(Q32P) v(Q32N) v(O63P) v(O63N) v(Q63P) v(Q63N)
