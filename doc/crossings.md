@@ -74,8 +74,8 @@ the common-mode loop is the replica loop in `nesaf_cmbias`. Loop gains are read 
 
 ### Preamplifier chain
 
-Chain bench, commit 853f33c. Gain, bandwidth, A1 and A2 are the worst of the paths of T_1, T_32
-and T_63, and VCM2 is the second stages' mean output common mode there.
+Chain bench, commit 9b3db11 (the design of 853f33c). Gain, bandwidth, A1 and A2 are the worst
+of the paths of T_1, T_32 and T_63, and VCM2 is the second stages' mean output common mode there.
 
 | Corner | gain | bandwidth (MHz) | A1 | A2 | VCM2 (V) |
 |---|---|---|---|---|---|
@@ -108,10 +108,10 @@ taken at the three thresholds, and the full-scale columns with the input at +0.5
 |---|---|---|---|---|---|---|---|
 | tt | 107 | 655 | 683 | 317 | 232 | 104 | 200 |
 | ss_hot | 106 | 524 | 648 | 220 | 206 | 103 | 67.7 |
-| ss_cold | 77.3 | 607 | 759 | 207 | 238 | 74 | 122 |
+| ss_cold | 76.9 | 607 | 759 | 207 | 238 | 73.6 | 122 |
 | ff_hot | 128 | 710 | 625 | 414 | 254 | 125 | 274 |
-| ss_cold_rlow_17 | 58.3 | 619 | 762 | 181 | 214 | 54.8 | 136 |
-| ss_hot_rlow_17 | 79.5 | 534 | 652 | 181 | 180 | 76.3 | 77.6 |
+| ss_cold_rlow_17 | 57.9 | 619 | 762 | 181 | 214 | 54.4 | 136 |
+| ss_hot_rlow_17 | 79.1 | 534 | 652 | 181 | 180 | 75.9 | 77.6 |
 | ff_cold_rhigh_17 | 121 | 588 | 702 | 270 | 291 | 118 | 132 |
 | ff_hot_rhigh_17 | 150 | 504 | 597 | 283 | 285 | 147 | 69.4 |
 | ff_cold_rlow_17 | 102 | 598 | 708 | 243 | 268 | 98.8 | 143 |
@@ -123,10 +123,10 @@ taken at the three thresholds, and the full-scale columns with the input at +0.5
 | sf_hot_rhigh_17 | 157 | 488 | 587 | 289 | 306 | 154 | 48.9 |
 | sf_cold_rlow_17 | 109 | 582 | 700 | 250 | 294 | 105 | 122 |
 | sf_hot_rlow_17 | 131 | 496 | 594 | 250 | 282 | 128 | 56.9 |
-| fs_cold_rhigh_17 | 69.9 | 622 | 768 | 200 | 199 | 66.6 | 140 |
-| fs_hot_rhigh_17 | 98.7 | 540 | 658 | 213 | 171 | 95.7 | 86.7 |
-| fs_cold_rlow_17 | 51.3 | 635 | 771 | 174 | 174 | 47.8 | 154 |
-| fs_hot_rlow_17 | 72.7 | 551 | 663 | 176 | 146 | 69.6 | 97.1 |
+| fs_cold_rhigh_17 | 69.4 | 622 | 768 | 200 | 199 | 66.2 | 140 |
+| fs_hot_rhigh_17 | 98.1 | 540 | 658 | 213 | 171 | 95.2 | 86.7 |
+| fs_cold_rlow_17 | 50.8 | 635 | 771 | 174 | 174 | 47.3 | 154 |
+| fs_hot_rlow_17 | 72.2 | 551 | 663 | 176 | 146 | 69.1 | 97.1 |
 
 ### Comparator
 
@@ -184,14 +184,14 @@ full-scale step, against the row's 3.9 mV.
 The first runs at the crossings were made on commit 9501229 unless the table says otherwise. Each
 case is traced in `doc/failures.md`.
 
-| Case | Before | Fix | After (commit 853f33c) |
+| Case | Before | Fix | After (commits 853f33c and 9b3db11) |
 |---|---|---|---|
 | common-mode loop, sf, 1.7 V, -40 C, high resistors | run void: no unity crossing; the replica output at 1.383 V with its loads 58 mV into triode (operating point of the same deck) | low-Vt 8/4 mirror and 4/1 inputs in the common-mode amplifier | loop gain 34.3 dB, 75.7 deg; VCM2 1.187 V, loads 318 mV clear of triode |
 | V/R loop, ff, 1.9 V, -40 C, high resistors | 56.8 deg (57.4 deg at 1.7 V) | 1.5 kohm res_high_po in series with the compensation capacitor | 94.1 deg (94.7 deg at 1.7 V) |
-| first-stage tails, ss, 1.7 V, -40 C, low resistors | 31.7 mV (chain bench, commit 793a155) | 20/0.5 tails, NB1 diode without the narrow-width factor | 58.3 mV |
-| first-stage tails, fs, 1.7 V, 85 C, low resistors | 38.0 mV (chain bench, commit 793a155) | the same | 72.7 mV |
+| first-stage tails, ss, 1.7 V, -40 C, low resistors | 31.7 mV (chain bench, commit 793a155) | 20/0.5 tails, NB1 diode without the narrow-width factor | 57.9 mV |
+| first-stage tails, fs, 1.7 V, 85 C, low resistors | 38.0 mV (chain bench, commit 793a155) | the same | 72.2 mV |
 
-The smallest tail margin over all corners is now 47.8 mV, at fs, -40 C with low resistors and
+The smallest tail margin over all corners is now 47.3 mV, at fs, -40 C with low resistors and
 full-scale input. Rows replica_pm, chain_m_tail1 and chain_m_tail1_full_scale check the same
 quantities at the locked corners in CI. The crossing corners are only in this configuration, so
 CI does not repeat them.

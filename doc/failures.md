@@ -107,9 +107,9 @@ commit 793a155). The V/R loop holds I_t R1 at 0.45 V, so low resistors raise the
 only 0.15 V above ground with the gates at 0.95 V. The tails are now 20/0.5. The NB1 diode is
 twice as wide too, at 5.15 um, and there it needs no narrow-width correction. With the old 13 %
 factor the drop I_t R1 read 0.399 V at tt instead of 0.45 V, and 0.458 V without it (operating
-point of the replica deck). The tail headroom is now 58.3 mV at ss, -40 C with low resistors and
-72.7 mV at fs, 85 C with low resistors, and 47.8 mV at the worst crossing, fs, -40 C with low
-resistors, at full scale (commit 853f33c). The chain gain at ff, 1.7 V, 85 C with low resistors is
+point of the replica deck). The tail headroom is now 57.9 mV at ss, -40 C with low resistors and
+72.2 mV at fs, 85 C with low resistors, and 47.3 mV at the worst crossing, fs, -40 C with low
+resistors, at full scale (design of commit 853f33c, chain bench of commit 9b3db11). The chain gain at ff, 1.7 V, 85 C with low resistors is
 17.3.
 
 ## Chain bench run time
