@@ -163,13 +163,13 @@ C {lab_pin.sym} 2120 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {8/0.23 as two 4/0.23 fingers: sigma_Vt 3.2 mV} 2140 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M5A
 L=0.5
-W=5.0
+W=10.0
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -178,16 +178,16 @@ C {lab_pin.sym} 20 270 0 0 {name=l33 sig_type=std_logic lab=SA}
 C {lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 20 330 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {10.0/0.5 as two fingers: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 40 320 0 0 0.2 0.2 {}
+T {20.0/0.5 as two fingers: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 40 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M5B
 L=0.5
-W=5.0
+W=10.0
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -196,16 +196,16 @@ C {lab_pin.sym} 320 270 0 0 {name=l37 sig_type=std_logic lab=SA}
 C {lab_pin.sym} 280 300 0 0 {name=l38 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 320 330 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {10.0/0.5 as two fingers: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 340 320 0 0 0.2 0.2 {}
+T {20.0/0.5 as two fingers: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 340 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M6A
 L=0.5
-W=5.0
+W=10.0
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -214,16 +214,16 @@ C {lab_pin.sym} 620 270 0 0 {name=l41 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 580 300 0 0 {name=l42 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 620 330 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 300 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {10.0/0.5 as two fingers: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 640 320 0 0 0.2 0.2 {}
+T {20.0/0.5 as two fingers: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 640 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M6B
 L=0.5
-W=5.0
+W=10.0
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
+ad=2.9
+pd=20.58
+as=2.9
+ps=20.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -232,7 +232,7 @@ C {lab_pin.sym} 920 270 0 0 {name=l45 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 880 300 0 0 {name=l46 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 920 330 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {10.0/0.5 as two fingers: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 940 320 0 0 0.2 0.2 {}
+T {20.0/0.5 as two fingers: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 940 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R1
 W=1.41
 L=33.5
