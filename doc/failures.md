@@ -72,3 +72,39 @@ pfet_01v8_lvt. PB2 sits at 1.02 V at tt and 0.70 V at ss_cold, the loop gain is 
 every corner, and its phase margin is 86 deg or more (`signoff sim signoff/nesaf.toml replica`
 at each corner). The same run had the replica bench reading its AC results from plots by
 number, which it now keeps in variables like the other benches.
+
+## Threshold hysteresis from the ladder near Nyquist
+
+The sine bench (`signoff sim signoff/nesaf.toml sine`, 60.5 MHz, 64 samples, no mismatch,
+schematic, commit 9501229 plus the bench) read an SNDR of 32.7 dB at tt and 32.1 dB at ss_hot,
+6.3 dB and 6.8 dB under an ideal quantiser on the same samples. At ss_hot the end codes 0 and 63
+were never seen.
+
+We saved the first- and second-stage outputs of all 63 paths and eleven taps in a run outside CI
+(the whole core at tt with the same sine over twelve input cycles). The first stage alone set the
+position dependence. From the input crossing a nominal threshold to the path's first-stage output
+crossing zero took 241 ps at T_32 and about 350 ps near T_10 and T_54, and the second stage added
+an almost constant 270 ps. The taps at j = +16 and j = -16 moved by 22 mV and 11 mV peak-to-peak
+at twice the input frequency, and their difference, which is path 48's threshold, stood 8.7 mV
+high at the rising crossings and 17 mV low at the falling ones. Paths 14 and 16 behaved the same
+way. Every quarter-scale threshold thus had about one LSB of hysteresis, and at 10 LSB a
+nanosecond that is the 100 ps of extra delay.
+
+The cause is the first stage's gate-drain capacitance into the ladder. Tap j drives a reference
+gate in slice 32 + j (pair A, drain on OUTP) and one in slice 32 - j (pair B, drain on OUTN).
+When the input passes, these drains swing in opposite senses, so the Miller charge pushes t(j)
+and t(-j) apart, and always in the direction that moves the threshold away from the approaching
+input. Charge through the gate-source capacitance is the same on t(j) and t(-j) and cancels. The
+1.8 pF MIM capacitors at the ends and the centre are 730 ohm at 121 MHz and the middle of each
+half of the string sits about 880 ohm from them, so nothing held the taps. The tap bench could
+not see this, because it reads the taps 4 ns after a step, when they have settled.
+
+The fix is a MIM capacitor of 22 x 22 um (about 1 pF) between t(j) and t(-j) for j = 1 to 34 in
+`nesaf_ladder`. It acts on the difference that sets the thresholds, and a capacitor across the
+pair counts twice for that difference against one to ground. The string must be drawn folded so
+that t(j) and t(-j) lie side by side, and the 34 capacitors (about 16 500 um^2) can sit over it.
+In the same diagnostic run with the fix, the threshold shift at the crossings is the same for
+both directions to 0.2 mV, and what is left (3.6 mV at paths 16 and 48, 5.3 mV at paths 6 and 58)
+is the static compression from the 50 ohm reference sources. The first stage's mean delay is
+240 ps at T_32 and at most 248 ps at any path, and the second stage's mean delay stays within
+30 ps of its value at T_32.
