@@ -66,6 +66,12 @@ def bin_powers(record):
     return spectrum
 
 
+def error_power(record, cycles):
+    """Mean-square error of a coherent record about its sine, in the record's units squared."""
+    powers = bin_powers(record)
+    return np.delete(powers, [0, cycles]).sum()
+
+
 def spectral_figures(record, cycles):
     """SNDR and SFDR in dB of a coherent record whose signal lies in bin `cycles`."""
     powers = bin_powers(record)
@@ -136,6 +142,7 @@ def measure(data, samples, cycles, start=0.0, vddd=1.8):
         "sfdr_db": sfdr,
         "ideal_sndr_db": ideal_sndr,
         "loss_db": ideal_sndr - sndr,
+        "excess_lsb2": error_power(codes, cycles) - error_power(ideal, cycles),
         "delay_ns": delay * 1e9,
         "code_min": int(codes.min()),
         "code_max": int(codes.max()),

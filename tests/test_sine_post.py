@@ -48,13 +48,18 @@ def ideal_at(delay, peak=PEAK):
     return sine_post.ideal_codes(sine(decisions() - delay, peak))
 
 
-def fit_sndr(codes):
-    """SNDR from a least-squares sine fit in time, independent of the FFT."""
+def fit(codes):
+    """Signal power and mean-square residual of a least-squares sine fit in time, not the FFT."""
     theta = 2 * math.pi * CYCLES * np.arange(SAMPLES) / SAMPLES
     basis = np.column_stack([np.cos(theta), np.sin(theta), np.ones(SAMPLES)])
-    fit, *_ = np.linalg.lstsq(basis, codes.astype(float), rcond=None)
-    residual = codes - basis @ fit
-    return 10 * math.log10((fit[0] ** 2 + fit[1] ** 2) / 2 / np.mean(residual ** 2))
+    coefficients, *_ = np.linalg.lstsq(basis, codes.astype(float), rcond=None)
+    residual = codes - basis @ coefficients
+    return (coefficients[0] ** 2 + coefficients[1] ** 2) / 2, np.mean(residual ** 2)
+
+
+def fit_sndr(codes):
+    signal, error = fit(codes)
+    return 10 * math.log10(signal / error)
 
 
 def run(tmp_path, data, arguments=("--samples", "64", "--cycles", "31"), vddd="1.8"):
@@ -106,6 +111,7 @@ def test_ideal_run_loses_nothing(tmp_path):
     result, figures = run(tmp_path, waves(ideal_at(0.0)))
     assert result.returncode == 0, result.stderr
     assert figures["loss_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["excess_lsb2"] == pytest.approx(0.0, abs=1e-9)
     assert figures["sndr_db"] == pytest.approx(fit_sndr(ideal_at(0.0)), abs=0.01)
     assert figures["delay_ns"] == pytest.approx(0.0, abs=0.02)
     assert figures["codes_off"] == 0
@@ -135,6 +141,8 @@ def test_dynamic_error_is_a_positive_loss(tmp_path):
     assert figures["ideal_sndr_db"] == pytest.approx(fit_sndr(sine_post.ideal_codes(sampled)), abs=0.01)
     assert figures["loss_db"] == pytest.approx(figures["ideal_sndr_db"] - figures["sndr_db"], abs=1e-4)
     assert figures["loss_db"] > 2
+    assert figures["excess_lsb2"] == pytest.approx(fit(codes)[1] - fit(sine_post.ideal_codes(sampled))[1], abs=1e-4)
+    assert figures["excess_lsb2"] > 0
     assert figures["codes_off"] >= 8
 
 
