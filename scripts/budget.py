@@ -4,20 +4,22 @@
 import math
 import sys
 
-# Sizes of the schematics and gains at tt (chain bench). Pairs are (W, L) in um, the first
-# stage's load is (w in um, ohms), load_drop is V_D1 in volts, and the gm ratio is the second
-# stage's low-Vt pfet load gm over its pair's gm. The pfet carries about 6 uA of each side's
-# 36 uA, the res_high_po load the rest.
+# Sizes and gains at tt (chain bench). The first stage is budgeted as it will be drawn: each
+# input device and each tail as equal fingers (finger width, length, count), and each finger is
+# its own mismatch draw after extraction. Other pairs are (W, L) in um, the first stage's load is
+# (w in um, ohms), and load_drop is V_D1 in volts. The gm ratio is the second stage's low-Vt pfet
+# load gm over its pair's gm, from the operating point at ff_hot (25.8 uS against 487 uS).
 PLAN = {
     "a1": 3.4,
     "a2": 7.0,
     "averaging": 2.8,
     "load_drop": 0.45,
-    "pre1_pair": (8.0, 0.23),
+    "pre1_pair": (4.0, 0.23, 2),
+    "pre1_tail": (5.0, 0.5, 2),
     "pre1_load": (1.41, 8000.0),
-    "pre2_pair": (5.0, 0.3),
+    "pre2_pair": (5.5, 0.33),
     "pre2_load": (2.0, 1.0),
-    "pre2_load_gm_ratio": 0.1,
+    "pre2_load_gm_ratio": 0.053,
     "comp_pair": (3.0, 0.15),
 }
 
@@ -45,6 +47,13 @@ def nfet_01v8_factor(w, l):
 
 def nfet_01v8_sigma_vt(w, l):
     return NFET_01V8_VT_MATCH / math.sqrt(w * l) * nfet_01v8_factor(w, l)
+
+
+def fingered_sigma_vt(finger_w, l, fingers):
+    """Fingers in parallel draw independently, so their mean threshold has 1/sqrt(n) of one finger's sigma."""
+    if fingers < 1 or finger_w <= 0 or l <= 0:
+        raise ValueError(f"no device with {fingers} fingers of {finger_w}/{l}")
+    return nfet_01v8_sigma_vt(finger_w, l) / math.sqrt(fingers)
 
 
 def pfet_01v8_sigma_vt(w, l):
@@ -79,7 +88,10 @@ def budget(plan=PLAN):
     root2 = math.sqrt(2)
 
     # first stage, one slice: two pairs, crossed drains, two loads
-    terms["pre1_sigma_vt"] = nfet_01v8_sigma_vt(*plan["pre1_pair"])
+    terms["pre1_sigma_vt"] = fingered_sigma_vt(*plan["pre1_pair"])
+    # At a threshold both pairs of a slice are balanced, so a tail's error splits equally between
+    # the outputs and moves no threshold. Its sigma is kept for the layout's check only.
+    terms["pre1_tail_sigma_vt"] = fingered_sigma_vt(*plan["pre1_tail"])
     terms["pre1_pairs"] = 2 * terms["pre1_sigma_vt"]
     load_width, load_resistance = plan["pre1_load"]
     terms["pre1_load_length"] = res_high_po_length(load_width, load_resistance)
@@ -98,6 +110,7 @@ def budget(plan=PLAN):
     terms["share1"] = terms["sigma1"]
     terms["share2"] = terms["sigma2"] / plan["a1"]
     terms["share_c"] = terms["sigma_c"] / (plan["a1"] * plan["a2"])
+    terms["share_after_first"] = math.hypot(terms["share2"], terms["share_c"])
     terms["sigma_total"] = math.sqrt(terms["share1"] ** 2 + terms["share2"] ** 2 + terms["share_c"] ** 2)
     return terms
 
@@ -110,9 +123,10 @@ def main():
     terms = budget()
     allowed = allowances()
     rows = [
-        ("kit_factor_pre1", nfet_01v8_factor(*PLAN["pre1_pair"])),
+        ("kit_factor_pre1", nfet_01v8_factor(*PLAN["pre1_pair"][:2])),
         ("kit_factor_comp", nfet_01v8_factor(*PLAN["comp_pair"])),
         ("sigma_vt_pre1_mv", terms["pre1_sigma_vt"] * 1e3),
+        ("sigma_vt_tail1_mv", terms["pre1_tail_sigma_vt"] * 1e3),
         ("sigma_pairs_mv", terms["pre1_pairs"] * 1e3),
         ("load_length_um", terms["pre1_load_length"]),
         ("sigma_loads_mv", terms["pre1_loads"] * 1e3),
@@ -122,6 +136,7 @@ def main():
         ("share1_mv", terms["share1"] * 1e3),
         ("share2_mv", terms["share2"] * 1e3),
         ("share_c_mv", terms["share_c"] * 1e3),
+        ("share_after_first_mv", terms["share_after_first"] * 1e3),
         ("sigma_total_mv", terms["sigma_total"] * 1e3),
         ("allow1_mv", allowed["first"]),
         ("allow2_mv", allowed["second"]),

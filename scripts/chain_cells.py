@@ -36,6 +36,7 @@ TAIL1_W, TAIL1_L = 10.0, 0.5
 NB1_DIODE_W = round(TAIL1_W * I_REF * R1 / V_D1 * 1.13, 2)
 
 # second stage
+PAIR2_W, PAIR2_L = 5.5, 0.33
 TAIL2_W, TAIL2_L = 7.5, 0.5
 TAIL2_RATIO = 5.0
 NB2_DIODE_W = round(TAIL2_W / TAIL2_RATIO * 1.14, 2)
@@ -159,10 +160,11 @@ def pre2():
 
 
 def pre2_body(inp, inn, outp, outn, prefix=""):
-    pair = "5/0.3: sigma_Vt 3.5 mV"
+    pair = (f"{PAIR2_W}/{PAIR2_L}: sigma_Vt 3.07 mV. The pair sets most of the second stage's offset; "
+            "more area than this costs the chain's bandwidth at ss_hot")
     body = ""
-    body += mos("nfet_01v8", f"M{prefix}1", 0, 0, outn, inp, f"S{prefix}", "VSS", 5, 0.3, pair)
-    body += mos("nfet_01v8", f"M{prefix}2", 300, 0, outp, inn, f"S{prefix}", "VSS", 5, 0.3, pair)
+    body += mos("nfet_01v8", f"M{prefix}1", 0, 0, outn, inp, f"S{prefix}", "VSS", PAIR2_W, PAIR2_L, pair)
+    body += mos("nfet_01v8", f"M{prefix}2", 300, 0, outp, inn, f"S{prefix}", "VSS", PAIR2_W, PAIR2_L, pair)
     body += mos("nfet_01v8", f"M{prefix}3", 0, 300, f"S{prefix}", "NB2", "VSS", "VSS", TAIL2_W, TAIL2_L,
                 f"{TAIL2_W}/{TAIL2_L}: tail, {TAIL2_RATIO:g} times the V/R current")
     load = ("pfet source on PB2 trims the drop to 0.5 V, the resistor sets gain and each stage's "

@@ -46,7 +46,7 @@ def test_res_high_po(monkeypatch):
 # a fixed plan, so that the known answers below do not move with the schematics' sizes
 KNOWN_PLAN = {
     "a1": 3.5, "a2": 6.8, "averaging": 2.8, "load_drop": 0.45,
-    "pre1_pair": (8.0, 0.23), "pre1_load": (1.41, 8000.0),
+    "pre1_pair": (8.0, 0.23, 1), "pre1_tail": (10.0, 0.5, 1), "pre1_load": (1.41, 8000.0),
     "pre2_pair": (6.0, 0.5), "pre2_load": (4.0, 0.5), "pre2_load_gm_ratio": 0.4,
     "comp_pair": (3.0, 0.15),
 }
@@ -62,6 +62,27 @@ def test_known_budget():
     assert terms["share_c"] * 1e3 == pytest.approx(0.496, abs=0.002)
     assert terms["sigma_total"] * 1e3 == pytest.approx(2.818, abs=0.005)
     assert terms["sigma_total"] * 1e3 <= budget.LIMIT_MV
+
+
+def test_fingers_draw_independently():
+    one = budget.nfet_01v8_sigma_vt(8.0, 0.23)
+    # two 4 um fingers: each has the larger factor of a narrow device, and the pair averages them
+    assert budget.fingered_sigma_vt(4.0, 0.23, 2) == pytest.approx(one * 1.061, abs=0.002e-3)
+    # four 2 um fingers: 3.83 mV against 3.22 mV
+    assert budget.fingered_sigma_vt(2.0, 0.23, 4) * 1e3 == pytest.approx(3.83, abs=0.01)
+    assert budget.fingered_sigma_vt(8.0, 0.23, 1) == one
+    with pytest.raises(ValueError):
+        budget.fingered_sigma_vt(4.0, 0.23, 0)
+
+
+def test_fingered_first_stage_in_the_budget():
+    plain = budget.budget(KNOWN_PLAN)
+    fingered = budget.budget(dict(KNOWN_PLAN, pre1_pair=(4.0, 0.23, 2), pre1_tail=(5.0, 0.5, 2)))
+    assert fingered["pre1_pairs"] == pytest.approx(plain["pre1_pairs"] * 1.0613, rel=1e-3)
+    assert fingered["sigma1"] > plain["sigma1"]
+    # the tails move no threshold, so they change nothing else
+    assert fingered["share2"] == plain["share2"] and fingered["share_c"] == plain["share_c"]
+    assert fingered["pre1_tail_sigma_vt"] > plain["pre1_tail_sigma_vt"]
 
 
 def test_allowances():

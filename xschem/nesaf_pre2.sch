@@ -15,14 +15,14 @@ C {ipin.sym} -300 -100 0 0 {name=p6 lab=PB2}
 C {opin.sym} -300 -60 0 0 {name=p7 lab=OUTP}
 C {opin.sym} -300 -20 0 0 {name=p8 lab=OUTN}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
-L=0.3
-W=5
+L=0.33
+W=5.5
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
+ad=1.595
+pd=11.58
+as=1.595
+ps=11.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -31,16 +31,16 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=S}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {5/0.3: sigma_Vt 3.5 mV} 40 20 0 0 0.2 0.2 {}
+T {5.5/0.33: sigma_Vt 3.07 mV. The pair sets most of the second stage's offset; more area than this costs the chain's bandwidth at ss_hot} 40 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
-L=0.3
-W=5
+L=0.33
+W=5.5
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
+ad=1.595
+pd=11.58
+as=1.595
+ps=11.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -49,7 +49,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=S}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {5/0.3: sigma_Vt 3.5 mV} 340 20 0 0 0.2 0.2 {}
+T {5.5/0.33: sigma_Vt 3.07 mV. The pair sets most of the second stage's offset; more area than this costs the chain's bandwidth at ss_hot} 340 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3
 L=0.5
 W=7.5

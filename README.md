@@ -39,10 +39,10 @@ The code is the number of ones in TH[63:1]. Comparator k trips at (k - 32) LSB, 
 
 | Cell | Source | Contents | Supply |
 |---|---|---|---|
-| `nesaf_ladder` | xschem | 70 res_high_po units of about 101 ohm, MIM capacitors at VRB, the centre tap and VRT | VRT, VRB |
+| `nesaf_ladder` | xschem | 70 res_high_po units of about 101 ohm, MIM capacitors at VRB, the centre tap and VRT, and one between each pair of taps t(j) and t(-j) | VRT, VRB |
 | `nesaf_pre1` | xschem | one slice: two 8/0.23 nfet pairs with crossed drains, two tails, two res_high_po loads, averaging resistors | VDD1 |
 | `nesaf_pre1_array` | SPICE | 71 slices (four dummies at each end), ends of the averaging line cross-connected | VDD1 |
-| `nesaf_pre2` | xschem | 5/0.3 nfet pair, low-Vt pfet and res_high_po loads, output common mode from PB2 | VDD2 |
+| `nesaf_pre2` | xschem | 5.5/0.33 nfet pair, low-Vt pfet and res_high_po loads, output common mode from PB2 | VDD2 |
 | `nesaf_cmbias` | xschem | replica second stage and the OTA that drives PB2 | VDD2 |
 | `nesaf_bias` | xschem | IBIAS diode, V/R loop (I_tail R1 held at a fixed fraction of VRB), mirror lines, reference drops | VDD1, VDD2 |
 | `nesaf_comp` | xschem | double-tail comparator, 3/0.15 input pair, SR output latch | VDDD |
@@ -118,8 +118,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 |---|---|
 | `xschem/` | leaf cells with their symbols |
 | `spice/` | `nesaf_pre1_array.spice` and `nesaf_core.spice` |
-| `benches/` | ngspice decks: ramp, offset, chain, tap, replica, and the comparator's own bench |
-| `scripts/` | measurement code (ramp and offset post-processing), the offset budget, netlist generators |
+| `benches/` | ngspice decks: ramp, sine, offset, chain, tap, replica, and the comparator's own bench |
+| `scripts/` | measurement code (ramp, sine and offset post-processing), the offset budget, netlist generators |
 | `tests/` | pytest tests of the scripts; inputs in `tests/cases` |
 | `doc/` | `design_review.rst`, `failures.md` |
 
