@@ -96,3 +96,22 @@ Later cases
        driver. The CI run of commit 0f5801a (schematic) reads 0.28 ns at ff_hot and 0.74 ns for
        the latest change at ss_cold.
      - Rows ramp_th_valid and ramp_th_hold (``ramp`` at every corner, schematic).
+   * - R12. A 60.5 MHz sine through the whole core on transistors loses 6.3 dB (tt) and 6.8 dB
+       (ss_hot) of SNDR against an ideal quantiser on the same samples, too much for the SNDR row
+       once the model carries it.
+     - serious
+     - The loss was a hysteresis of about one LSB at the quarter-scale thresholds. The first
+       stage's gate-drain charge pushed each pair of taps t(j), t(-j) apart whenever the input
+       passed. A 1 pF MIM now sits between each such pair in ``nesaf_ladder``. The sine bench
+       reads 3.2 dB at tt and 1.4 dB at ss_hot (schematic, commit 384221c). The typical figure is
+       still over the row, and on 64 samples it moves by about 1.5 dB with the sine's phase.
+     - ``sine`` at tt and ss_hot, row sine_loss (binding, tt pending), sine_sndr and sine_sfdr
+       (stretch).
+   * - R15. Fingered first-stage devices each get their own mismatch draw, so the drawn array has
+       more sigma1 than the schematic.
+     - serious
+     - ``scripts/budget.py`` takes the finger width and count of the first-stage input devices and
+       tails. Two 4 um fingers for each 8/0.23 device add 6.1 % to the pairs' sigma. The second
+       stage's pair grew to 5.5/0.33 to give the extracted array room.
+     - ``tests/test_budget.py`` (the split into two and four fingers); ``offset`` at ff_hot on the
+       schematic. The extracted array is not drawn yet.

@@ -76,7 +76,7 @@ number, which it now keeps in variables like the other benches.
 ## Threshold hysteresis from the ladder near Nyquist
 
 The sine bench (`signoff sim signoff/nesaf.toml sine`, 60.5 MHz, 64 samples, no mismatch,
-schematic, commit 9501229 plus the bench) read an SNDR of 32.7 dB at tt and 32.1 dB at ss_hot,
+schematic, commit d2e30c7) read an SNDR of 32.7 dB at tt and 32.1 dB at ss_hot,
 6.3 dB and 6.8 dB under an ideal quantiser on the same samples. At ss_hot the end codes 0 and 63
 were never seen.
 
@@ -108,3 +108,52 @@ both directions to 0.2 mV, and what is left (3.6 mV at paths 16 and 48, 5.3 mV a
 is the static compression from the 50 ohm reference sources. The first stage's mean delay is
 240 ps at T_32 and at most 248 ps at any path, and the second stage's mean delay stays within
 30 ps of its value at T_32.
+
+With the capacitors in place (commit 384221c, schematic, no mismatch) the sine bench reads:
+
+| Corner | SNDR | SFDR | Ideal quantiser | Loss | Excess error | Codes off | Codes seen |
+|---|---|---|---|---|---|---|---|
+| tt, before | 32.7 dB | 35.1 dB | 39.0 dB | 6.3 dB | 0.20 LSB^2 | 16 | 0 to 63 |
+| ss_hot, before | 32.1 dB | 35.3 dB | 39.0 dB | 6.8 dB | 0.23 LSB^2 | 22 | 1 to 62 |
+| tt | 35.6 dB | 41.4 dB | 38.8 dB | 3.2 dB | 0.069 LSB^2 | 10 | 0 to 63 |
+| ss_hot | 37.8 dB | 43.6 dB | 39.2 dB | 1.4 dB | 0.021 LSB^2 | 8 | 1 to 62 |
+
+The typical loss is still over the 3 dB row, and on 64 samples that figure is noisy. The ideal
+quantiser alone reads anywhere from 35.9 dB to 39.9 dB as the sine's phase moves within one
+sample step, and a code that a threshold error of a few millivolts flips near a threshold costs up
+to 0.8 dB. The same circuit with the sine's phase at 40 degrees instead of 17 (a copy of the deck
+run outside CI at tt) reads an SNDR of 34.5 dB against 35.9 dB, a loss of 1.45 dB and an excess
+of 0.050 LSB^2. Of the ten codes off at tt, four are end samples. Two poles for the chain's 329 MHz
+bandwidth lose about 1.4 % of amplitude at 60.5 MHz, which moves the samples near the peaks 0.4
+LSB inward, back across T_63 and T_1. That is linear, and the model's pole has it. Four are mid-scale samples 0.22 LSB from a threshold, where the 50 ohm
+reference sources compress the thresholds (2.2 mV at path 40 in the diagnostic run) and the
+second stage's delay still spreads by up to 27 ps between the middle and the ends. At ss_hot every
+code off is an end sample. The excess error is inside the 0.06 LSB^2 that the SNDR budget gives
+the dynamic error at ss_hot and just over it at tt.
+
+## Second-stage offset at ff_hot
+
+The CI run of commit 0f5801a read 1.83 mV for the second stage's part of the offset at ff_hot
+(sigma2 / A1, 30 samples) against its 1.73 mV allowance, with 3.41 mV in total. At the operating
+point of path 32 at ff_hot (no mismatch, a run outside CI) the low-Vt pfet load has a gm of
+25.8 uS against the pair's 487 uS. Its 10.9 mV um of threshold mismatch therefore adds only about
+0.6 mV to the 4.9 mV that the 5/0.3 pair gives, and larger loads at the same W/L would have bought
+about 1 %. We enlarged the pair instead and watched the chain's bandwidth at ss_hot
+(`signoff sim signoff/nesaf.toml chain --corner ss_hot`, schematic, ladder capacitors in place):
+
+| Second-stage pair | Comparator pair | chain_bw at ss_hot | Note |
+|---|---|---|---|
+| 6/0.36 | 4/0.2 | 249.4 MHz | under the 250 MHz row |
+| 5.5/0.33 | 4/0.2 | 259.8 MHz | |
+| 5/0.3 | 4/0.2 | 270.8 MHz | comparator 190.6 fJ a decision at tt against its 180 fJ budget |
+| 5.5/0.33 | 3/0.15 | 266.1 MHz | kept |
+
+The larger comparator pair would have taken a third off the comparator's part, but it cost
+20 fJ a decision, so the comparator stays at 3/0.15. With the 5.5/0.33 pair (sigma_Vt 3.07 mV
+against 3.47 mV) `signoff sim signoff/nesaf.toml offset --corner ff_hot` (30 samples, schematic,
+commit 384221c) reads 3.09 mV in total, with 2.81 mV for the first stage, 1.54 mV for the second
+and 0.71 mV for the comparator. The second stage and comparator together now take 1.70 mV. The
+ladder's new capacitors draw mismatch too, so these 30 samples are other draws than before, and
+the first stage's part moved from 2.50 mV to 2.81 mV with no change to the first stage. With two
+4 um fingers for each input device (6.1 % more sigma1) the total would be 3.43 mV on these draws
+and 3.15 mV on the earlier ones.
