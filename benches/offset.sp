@@ -70,7 +70,9 @@ vclkn clkn 0 0
 save o32p o32n q32p q32n th vddd
 
 * DC zero crossings of the first and second stage on path 32
-dc vd -40m 40m 0.5m
+* 2 mV steps, because every DC point of the extracted array takes gmin steps; the chain is
+* linear well beyond a step, so interpolation loses nothing
+dc vd -24m 24m 2m
 let first = v(o32p) - v(o32n)
 let second = v(q32p) - v(q32n)
 meas dc off1 when first=0

@@ -20,7 +20,9 @@ def poly_length(ohms, width=RES_WIDTH):
 
 
 # first stage
-R1 = 8000.0
+# 7 kohm for the chain's bandwidth at ss_hot with the drawn array's 14 fF a node; the V/R
+# loop's replica follows R1, so the tails carry V_D1 / R1 and A1 stays put
+R1 = 7000.0
 R1_LENGTH = poly_length(R1)
 RAVG_LENGTH = poly_length(R1 / 4)
 RTERM_LENGTH = poly_length(2000.0)
@@ -143,7 +145,7 @@ def pre1():
     # Each device is two fingers, as drawn: every extracted finger has its own mismatch draw, and
     # the schematic carries the same draws.
     pair = "8/0.23 as two 4/0.23 fingers: sigma_Vt 3.2 mV"
-    tail = f"{TAIL1_W}/{TAIL1_L} as two fingers: 56.5 uA, saturated at 0.95 V inputs, ss_cold"
+    tail = f"{TAIL1_W}/{TAIL1_L} as two fingers: {V_D1 / R1 * 1e6:.1f} uA, saturated at 0.95 V inputs, ss_cold"
     pair_w, tail_w = 8 / PAIR_FINGERS, TAIL1_W / TAIL1_FINGERS
     body = ""
     x = 0
@@ -157,7 +159,7 @@ def pre1():
         for finger in "AB"[:TAIL1_FINGERS]:
             body += mos("nfet_01v8", name + finger, x, 300, drain, "NB1", "VSS", "VSS", tail_w, TAIL1_L, tail)
             x += 300
-    load = f"R1 {R1 / 1000:g}k: V_D1 = 0.45 V at 56.5 uA"
+    load = f"R1 {R1 / 1000:g}k: V_D1 = 0.45 V at {V_D1 / R1 * 1e6:.1f} uA"
     body += res("R1", 0, -300, "VDD1", "OUTP", "VSS", R1_LENGTH, load)
     body += res("R2", 300, -300, "VDD1", "OUTN", "VSS", R1_LENGTH, load)
     average = "R1/4: averaging divides sigma1 by 2.8"
@@ -200,7 +202,7 @@ def cmbias():
     body += mos("nfet_01v8", "M1", 0, 700, "MIR", "FB", "TAIL", "VSS", 4, 1,
                 "4/1: FB on the non-inverting side, long for the loop's gain at ff, 85 C")
     body += mos("nfet_01v8", "M2", 300, 700, "PB2", "VCM2", "TAIL", "VSS", 4, 1, "4/1")
-    body += mos("nfet_01v8", "M3", 0, 1000, "TAIL", "NBC", "VSS", "VSS", 2, 1, "2/1: 14.5 uA from NBC")
+    body += mos("nfet_01v8", "M3", 0, 1000, "TAIL", "NBC", "VSS", "VSS", 2, 1, f"2/1: {I_REF * 1e6:.1f} uA from NBC")
     mirror = ("8/4, low-Vt: a pfet_01v8 diode needs 1.3 V at sf, -40 C and leaves M1 in triode "
               "with FB at VCM2. L = 4 for the output resistance that low-Vt loses")
     body += mos("pfet_01v8_lvt", "M4", 0, 400, "MIR", "MIR", "VDD2", "VDD2", 8, 4, mirror)
@@ -221,13 +223,13 @@ def bias():
     body += mos("nfet_01v8", "M4", 300, 300, "PV", "VRB", "TAIL", "VSS", 4, 0.5, "4/0.5: reference VRB")
     body += mos("pfet_01v8", "M5", 0, 600, "MIR", "MIR", "VDD2", "VDD2", 1, 1, "1/1")
     body += mos("pfet_01v8", "M6", 300, 600, "PV", "MIR", "VDD2", "VDD2", 1, 1, "1/1")
-    source = "8/1: V/R sources, 14.5 uA with RS at VRB"
+    source = f"8/1: V/R sources, {I_REF * 1e6:.1f} uA with RS at VRB"
     body += mos("pfet_01v8", "M7", 600, 600, "RS", "PV", "VDD2", "VDD2", 8, 1, source)
     body += mos("pfet_01v8", "M8", 900, 600, "NB1", "PV", "VDD2", "VDD2", 8, 1, source)
     body += mos("pfet_01v8", "M9", 1200, 600, "NB2", "PV", "VDD2", "VDD2", 8, 1, source)
     body += mos("pfet_01v8", "M10", 1500, 600, "NBC", "PV", "VDD2", "VDD2", 8, 1, source)
     body += mos("nfet_01v8", "M11", 900, 900, "NB1", "NB1", "VSS", "VSS", NB1_DIODE_W, TAIL1_L,
-                f"{NB1_DIODE_W}/{TAIL1_L}: tail/3.885, I_t R1 = V_D1")
+                f"{NB1_DIODE_W}/{TAIL1_L}: tail/{TAIL1_W / NB1_DIODE_W:.3g}, I_t R1 = V_D1")
     body += mos("nfet_01v8", "M12", 1200, 900, "NB2", "NB2", "VSS", "VSS", NB2_DIODE_W, TAIL2_L,
                 f"{NB2_DIODE_W}/{TAIL2_L}: second tail/{TAIL2_RATIO:g}")
     body += mos("nfet_01v8", "M13", 1500, 900, "NBC", "NBC", "VSS", "VSS", 2, 1, "2/1")

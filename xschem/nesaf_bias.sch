@@ -143,7 +143,7 @@ C {lab_pin.sym} 620 630 0 0 {name=l25 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 580 600 0 0 {name=l26 sig_type=std_logic lab=PV}
 C {lab_pin.sym} 620 570 0 0 {name=l27 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} 620 600 0 0 {name=l28 sig_type=std_logic lab=VDD2}
-T {8/1: V/R sources, 14.5 uA with RS at VRB} 640 620 0 0 0.2 0.2 {}
+T {8/1: V/R sources, 16.5 uA with RS at VRB} 640 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=M8
 L=1
 W=8
@@ -161,7 +161,7 @@ C {lab_pin.sym} 920 630 0 0 {name=l29 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 880 600 0 0 {name=l30 sig_type=std_logic lab=PV}
 C {lab_pin.sym} 920 570 0 0 {name=l31 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} 920 600 0 0 {name=l32 sig_type=std_logic lab=VDD2}
-T {8/1: V/R sources, 14.5 uA with RS at VRB} 940 620 0 0 0.2 0.2 {}
+T {8/1: V/R sources, 16.5 uA with RS at VRB} 940 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M9
 L=1
 W=8
@@ -179,7 +179,7 @@ C {lab_pin.sym} 1220 630 0 0 {name=l33 sig_type=std_logic lab=NB2}
 C {lab_pin.sym} 1180 600 0 0 {name=l34 sig_type=std_logic lab=PV}
 C {lab_pin.sym} 1220 570 0 0 {name=l35 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} 1220 600 0 0 {name=l36 sig_type=std_logic lab=VDD2}
-T {8/1: V/R sources, 14.5 uA with RS at VRB} 1240 620 0 0 0.2 0.2 {}
+T {8/1: V/R sources, 16.5 uA with RS at VRB} 1240 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M10
 L=1
 W=8
@@ -197,7 +197,7 @@ C {lab_pin.sym} 1520 630 0 0 {name=l37 sig_type=std_logic lab=NBC}
 C {lab_pin.sym} 1480 600 0 0 {name=l38 sig_type=std_logic lab=PV}
 C {lab_pin.sym} 1520 570 0 0 {name=l39 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} 1520 600 0 0 {name=l40 sig_type=std_logic lab=VDD2}
-T {8/1: V/R sources, 14.5 uA with RS at VRB} 1540 620 0 0 0.2 0.2 {}
+T {8/1: V/R sources, 16.5 uA with RS at VRB} 1540 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M11
 L=0.5
 W=5.15
@@ -215,7 +215,7 @@ C {lab_pin.sym} 920 870 0 0 {name=l41 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 880 900 0 0 {name=l42 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 920 930 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 900 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {5.15/0.5: tail/3.885, I_t R1 = V_D1} 940 920 0 0 0.2 0.2 {}
+T {5.15/0.5: tail/3.88, I_t R1 = V_D1} 940 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M12
 L=0.5
 W=1.71
@@ -304,7 +304,7 @@ C {lab_pin.sym} 880 300 0 0 {name=l65 sig_type=std_logic lab=VSS}
 T {1.5k: zero on the RS pole, both from res_high_po} 940 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=R1
 W=1.41
-L=33.5
+L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -314,7 +314,7 @@ C {lab_pin.sym} 580 -300 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {one R1 unit} 640 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -300 0 0 {name=R2
 W=1.41
-L=33.5
+L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -324,7 +324,7 @@ C {lab_pin.sym} 780 -300 0 0 {name=l71 sig_type=std_logic lab=VSS}
 T {one R1 unit} 840 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -300 0 0 {name=R3
 W=1.41
-L=33.5
+L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -334,7 +334,7 @@ C {lab_pin.sym} 980 -300 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {one R1 unit} 1040 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -300 0 0 {name=R4
 W=1.41
-L=33.5
+L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -344,7 +344,7 @@ C {lab_pin.sym} 1180 -300 0 0 {name=l77 sig_type=std_logic lab=VSS}
 T {one R1 unit} 1240 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=R5
 W=1.41
-L=33.5
+L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -354,7 +354,7 @@ C {lab_pin.sym} 1380 -300 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {one R1 unit} 1440 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 0 {name=R6
 W=1.41
-L=33.5
+L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -364,7 +364,7 @@ C {lab_pin.sym} 1580 -300 0 0 {name=l83 sig_type=std_logic lab=VSS}
 T {one R1 unit} 1640 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 -300 0 0 {name=R7
 W=1.41
-L=33.5
+L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -374,7 +374,7 @@ C {lab_pin.sym} 1780 -300 0 0 {name=l86 sig_type=std_logic lab=VSS}
 T {one R1 unit} 1840 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -300 0 0 {name=R8
 W=1.41
-L=33.5
+L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -384,7 +384,7 @@ C {lab_pin.sym} 1980 -300 0 0 {name=l89 sig_type=std_logic lab=VSS}
 T {one R1 unit} 2040 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -700 0 0 {name=R11
 W=1.41
-L=33.5
+L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -394,7 +394,7 @@ C {lab_pin.sym} 580 -700 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {one R1 unit} 640 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 -700 0 0 {name=R12
 W=1.41
-L=33.5
+L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -404,7 +404,7 @@ C {lab_pin.sym} 780 -700 0 0 {name=l95 sig_type=std_logic lab=VSS}
 T {one R1 unit} 840 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -700 0 0 {name=R13
 W=1.41
-L=33.5
+L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -414,7 +414,7 @@ C {lab_pin.sym} 980 -700 0 0 {name=l98 sig_type=std_logic lab=VSS}
 T {one R1 unit} 1040 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 -700 0 0 {name=R14
 W=1.41
-L=33.5
+L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -424,7 +424,7 @@ C {lab_pin.sym} 1180 -700 0 0 {name=l101 sig_type=std_logic lab=VSS}
 T {one R1 unit} 1240 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 -700 0 0 {name=R21
 W=1.41
-L=140.69
+L=122.95
 model=res_high_po
 spiceprefix=X
 mult=1}

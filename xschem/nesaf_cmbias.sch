@@ -194,7 +194,7 @@ C {lab_pin.sym} 20 970 0 0 {name=l39 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 1000 0 0 {name=l40 sig_type=std_logic lab=NBC}
 C {lab_pin.sym} 20 1030 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1000 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {2/1: 14.5 uA from NBC} 40 1020 0 0 0.2 0.2 {}
+T {2/1: 16.5 uA from NBC} 40 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M4
 L=4
 W=8

@@ -178,7 +178,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l33 sig_type=std_logic lab=SA}
 C {lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 20 330 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {20.0/0.5 as two fingers: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 40 320 0 0 0.2 0.2 {}
+T {20.0/0.5 as two fingers: 64.3 uA, saturated at 0.95 V inputs, ss_cold} 40 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M5B
 L=0.5
 W=10.0
@@ -196,7 +196,7 @@ C {lab_pin.sym} 320 270 0 0 {name=l37 sig_type=std_logic lab=SA}
 C {lab_pin.sym} 280 300 0 0 {name=l38 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 320 330 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {20.0/0.5 as two fingers: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 340 320 0 0 0.2 0.2 {}
+T {20.0/0.5 as two fingers: 64.3 uA, saturated at 0.95 V inputs, ss_cold} 340 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M6A
 L=0.5
 W=10.0
@@ -214,7 +214,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l41 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 580 300 0 0 {name=l42 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 620 330 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 300 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {20.0/0.5 as two fingers: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 640 320 0 0 0.2 0.2 {}
+T {20.0/0.5 as two fingers: 64.3 uA, saturated at 0.95 V inputs, ss_cold} 640 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M6B
 L=0.5
 W=10.0
@@ -232,30 +232,30 @@ C {lab_pin.sym} 920 270 0 0 {name=l45 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 880 300 0 0 {name=l46 sig_type=std_logic lab=NB1}
 C {lab_pin.sym} 920 330 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {20.0/0.5 as two fingers: 56.5 uA, saturated at 0.95 V inputs, ss_cold} 940 320 0 0 0.2 0.2 {}
+T {20.0/0.5 as two fingers: 64.3 uA, saturated at 0.95 V inputs, ss_cold} 940 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -300 0 0 {name=R1
 W=1.41
-L=33.5
+L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l49 sig_type=std_logic lab=VDD1}
 C {lab_pin.sym} 0 -270 0 0 {name=l50 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -20 -300 0 0 {name=l51 sig_type=std_logic lab=VSS}
-T {R1 8k: V_D1 = 0.45 V at 56.5 uA} 40 -280 0 0 0.2 0.2 {}
+T {R1 7k: V_D1 = 0.45 V at 64.3 uA} 40 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=R2
 W=1.41
-L=33.5
+L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 300 -330 0 0 {name=l52 sig_type=std_logic lab=VDD1}
 C {lab_pin.sym} 300 -270 0 0 {name=l53 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 280 -300 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {R1 8k: V_D1 = 0.45 V at 56.5 uA} 340 -280 0 0 0.2 0.2 {}
+T {R1 7k: V_D1 = 0.45 V at 64.3 uA} 340 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=R3
 W=1.41
-L=7.47
+L=6.39
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -265,7 +265,7 @@ C {lab_pin.sym} 580 -300 0 0 {name=l57 sig_type=std_logic lab=VSS}
 T {R1/4: averaging divides sigma1 by 2.8} 640 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 -300 0 0 {name=R4
 W=1.41
-L=7.47
+L=6.39
 model=res_high_po
 spiceprefix=X
 mult=1}
