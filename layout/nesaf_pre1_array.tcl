@@ -123,7 +123,7 @@ set TAIL_X {400 720 1040 1360 1680 2000}
 set RES_X {1000 1378 1756 2134}
 # metal3 risers
 # The two outputs' risers lie apart, with the tail nodes' between them, to keep their coupling low.
-array set RISER {REFA 90 REFB 250 INP 410 INN 570 OUTP 730 SA 890 SB 1050 OUTN 1210}
+array set RISER {INP 90 REFA 250 REFB 410 INN 570 OUTP 730 SA 890 SB 1050 OUTN 1210}
 
 # y plan, bottom up: rail, tails, gate tracks of the lower row, lower row, rail, upper row,
 # its gate tracks, rail, averaging resistors, loads, VDD1
@@ -144,8 +144,10 @@ set y_load [expr {$y_avg + $avg_half + 120 + $load_half}]
 set y_vdd [expr {$y_load + $load_half - 216}]
 set HEIGHT [expr {$y_load + $load_half + 150}]
 
-# gate track order of each input row (nearest first)
-set GATE_ORDER {REFA REFB INP INN}
+# Gate track order of each input row, nearest first. A tap is REFA in one slice and REFB in its
+# mirror slice, so with REFA beside INP and REFB beside INN every tap couples equally to both
+# inputs, and a differential input step injects no common charge into the string.
+set GATE_ORDER {INP REFA REFB INN}
 
 # device cells
 foreach {w l name} [list $pair_w $PAIR_L nesaf_pre1_pair $tail_w $TAIL_L nesaf_pre1_tail] {
@@ -284,10 +286,10 @@ rect via3 60 [expr {$y_vdd - 230}] [expr {$WIDTH - 60}] [expr {$y_vdd + 430}]
 # reference risers to a metal4 band over the tails, which carry the array's whole current
 rect metal2 0 -150 $WIDTH 440
 rect via1 40 [expr {$y_rail0 - 40}] [expr {$WIDTH - 40}] [expr {$y_rail0 + 40}]
-rect metal3 350 -100 [expr {$WIDTH - 40}] 390
-rect via2 390 -60 [expr {$WIDTH - 80}] 350
+rect metal3 520 -100 [expr {$WIDTH - 40}] 390
+rect via2 560 -60 [expr {$WIDTH - 80}] 350
 rect metal4 0 -150 $WIDTH 1600
-rect via3 400 -50 [expr {$WIDTH - 90}] 340
+rect via3 570 -50 [expr {$WIDTH - 90}] 340
 
 # risers
 riser $RISER(REFA) 0 $upper_gate(REFA)
