@@ -96,48 +96,65 @@ Later cases
        driver. The CI run of commit 0f5801a (schematic) reads 0.28 ns at ff_hot and 0.74 ns for
        the latest change at ss_cold.
      - Rows ramp_th_valid and ramp_th_hold (``ramp`` at every corner, schematic).
-   * - R13. Once the first array has a layout key its devices are renumbered, so a bench that reads
-       ``@m.xcore.xpre1.xs35.xm5...`` errors and the chain rows get no value.
-     - serious
-     - The drawn array labels both tail nodes of every slice in its top cell (xs35.sa, xs35.sb), and
-       its extracted netlist keeps them as nets xs35_sa and xs35_sb. signoff resolves
-       v(xpre1.xs35.sa) onto them where a deck instantiates the array itself, but not
-       v(xcore.xpre1.xs35.sa) through a SPICE level such as nesaf_core, which is listed in
-       signoff/pending. The chain bench still reads device parameters inside the array, which
-       works on the schematic only.
-     - Scratch decks through ``signoff sim`` on the extracted array (one level resolves, two do not).
-   * - R15. Each extracted finger has its own mismatch draw, and narrow fingers raise the PDK's
-       factor, so a split input pair has more offset than the budget took.
-     - serious
-     - Two fingers of 4/0.23 an input device and two of 5/0.5 a tail, never narrower than 4 um.
-       The slice's schematic has one device a finger, so it carries the same draws as the
-       extracted array.
-     - Row pre1_offset_sigma1 in ``signoff/pre1_array.toml``: sigma1 of path 32 on the extracted
-       array, 30 samples at each corner, 1.92 to 1.93 mV against 3.46 mV (commit f70e459).
-   * - R18. At ss_hot the chain's bandwidth leaves about 9 fF on each first-stage output beyond its
-       8 fF estimate.
-     - minor
-     - The first drawn slice had up to 17.6 fF an output, 5.3 fF of it between the two outputs. The
-       output risers now lie apart with the tail risers between them and each track ends at its last
-       via, which gives 13.7 to 14.7 fF (2.9 fF between the outputs), extracted.
-     - ``signoff run signoff/pre1_array.toml`` (pex); the chain bench on the extracted array once
-       signoff/nesaf.toml takes the layout key.
    * - R12. A 60.5 MHz sine through the whole core on transistors loses 6.3 dB (tt) and 6.8 dB
        (ss_hot) of SNDR against an ideal quantiser on the same samples, too much for the SNDR row
        once the model carries it.
      - serious
      - The loss was a hysteresis of about one LSB at the quarter-scale thresholds. The first
        stage's gate-drain charge pushed each pair of taps t(j), t(-j) apart whenever the input
-       passed. A 1 pF MIM now sits between each such pair in ``nesaf_ladder``. The sine bench
-       reads 3.2 dB at tt and 1.4 dB at ss_hot (schematic, commit 384221c). The typical figure is
-       still over the row, and on 64 samples it moves by about 1.5 dB with the sine's phase.
-     - ``sine`` at tt and ss_hot, row sine_loss (binding, tt pending), sine_sndr and sine_sfdr
-       (stretch).
-   * - R15. Fingered first-stage devices each get their own mismatch draw, so the drawn array has
-       more sigma1 than the schematic.
+       passed. A 1 pF MIM now sits between each such pair in ``nesaf_ladder``. A project row holds
+       the transistor sine within 3 dB of the ideal quantiser at tt and ss_hot.
+     - ``sine`` at tt and ss_hot, row sine_loss; figures and their runs in the README.
+   * - R13. Once the first array has a layout key its devices are renumbered, so a bench that reads
+       ``@m.xcore.xpre1.xs35.xm5...`` errors and the chain rows get no value.
      - serious
-     - ``scripts/budget.py`` takes the finger width and count of the first-stage input devices and
-       tails. Two 4 um fingers for each 8/0.23 device add 6.1 % to the pairs' sigma. The second
-       stage's pair grew to 5.5/0.33 to give the extracted array room.
-     - ``tests/test_budget.py`` (the split into two and four fingers); ``offset`` at ff_hot on the
-       schematic. The extracted array is not drawn yet.
+     - The chain bench instantiates the chain's blocks itself and reads the first stage's margins
+       from node voltages (the tail nodes xs{k}.sa and xs{k}.sb, which the layout labels in its
+       top cell, the outputs, gates and NB1), with vdsat from kit devices on the bench side.
+       Device parameters are read only in the second stages, which are not drawn.
+     - ``chain`` at every corner on the extracted array (rows chain_gain, chain_bw and the seven
+       chain_m rows).
+   * - R14. CI time with the extracted array and the faults phase in series.
+     - serious
+     - Every bench solves with KLU. The chain bench loads each second stage with the input stage
+       of a comparator in reset, so no DC point carries the output latches (7 to 8 minutes a
+       corner became under 4). The offset bench sweeps in 2 mV steps, brackets the comparator's
+       bisection at the second stage's own crossing and moves the input by alter, not reset. The
+       circuit fault is aimed at chain_gain and the layout fault at LVS.
+     - Bench times in the CI log, listed in the README.
+   * - R15. Each extracted finger has its own mismatch draw, and narrow fingers raise the PDK's
+       factor, so a split input pair has more offset than the budget took.
+     - serious
+     - Two fingers of 4/0.23 for each input device and two of 10/0.5 for each tail, never
+       narrower than 4 um. The slice's schematic has one device a finger, so it carries the same
+       draws as the extracted array. ``scripts/budget.py`` takes finger width and count. The
+       second stage's pair grew to 5.5/0.33 to take the second stage's part under its allowance.
+     - ``tests/test_budget.py`` (two and four fingers); row pre1_offset_sigma1 in
+       ``signoff/pre1_array.toml`` on the extracted array; ``offset`` at every corner with the
+       extracted array.
+   * - R16. At the crossings both bias loops broke: the replica loop had -2.1 dB of DC gain at sf,
+       1.7 V, -40 C, the V/R loop 56.8 deg at ff, 1.9 V, -40 C, and the first-stage tails 31 mV
+       of headroom at ss, -40 C with low resistors.
+     - serious
+     - A low-Vt 8/4 mirror and 4/1 inputs in the common-mode amplifier, a 1.5 kohm res_high_po in
+       series with the V/R loop's capacitor, and 20/0.5 tails. Headroom rows hold every device
+       class above zero at the balanced and the fully steered slices.
+     - ``make crossings`` (``doc/crossings.md``), rows replica_pm and the chain_m rows in CI.
+   * - R17. The TH window is measured from CK, but the encoder is clocked from CLK.
+     - minor
+     - The comparator bench prints clk_to_ck_ns (0.215 ns at tt, schematic), which the encoder's
+       constraints must add. The encoder and its flow are not built yet.
+     - ``comp`` prints the delay; the flow's slack once the encoder exists (pending).
+   * - R18. At ss_hot the chain's bandwidth leaves about 9 fF on each first-stage output beyond its
+       8 fF estimate.
+     - minor
+     - The drawn outputs carry 14.6 fF each, 2.9 fF of it to the other output, inside that room,
+       but the chain then read 239 MHz at ss_hot with the larger second-stage pair. The loads
+       went from 8 to 7 kohm, with the tails following through the V/R loop.
+     - ``signoff run signoff/pre1_array.toml`` (pex) and ``chain`` on the extracted array.
+   * - The drawn array's gate tracks put each tap beside VINP and not VINN, so a full-scale step
+       put a common charge into the string, and the extracted tap error read 9.5 mV at ss_hot.
+     - serious
+     - The tracks and risers now run INP, REFA, REFB, INN, and each tap lies beside VINP in one
+       slice and beside VINN in its mirror slice.
+     - ``tap`` at every corner on the extracted array.

@@ -34,8 +34,9 @@ runs every configuration there.
 
 ## Results
 
-Every figure below comes from the schematics, with junction areas and estimated wire loads,
-because no block is drawn yet. Each was made by `signoff sim crossings/crossings.toml BENCH
+The tables of this section come from the schematics, with junction areas and estimated wire
+loads, before the first array was drawn and while its loads were 8 kohm. The reruns on the final
+design, with the array extracted, follow in their own section below. Each was made by `signoff sim crossings/crossings.toml BENCH
 --corner CORNER` at the commit named above its table. The locked corners come first for
 comparison. A void entry is a run that gave no value.
 
@@ -195,3 +196,34 @@ The smallest tail margin over all corners is now 47.3 mV, at fs, -40 C with low 
 full-scale input. Rows replica_pm, chain_m_tail1 and chain_m_tail1_full_scale check the same
 quantities at the locked corners in CI. The crossing corners are only in this configuration, so
 CI does not repeat them.
+
+## Reruns with the drawn array and 7 kohm loads
+
+After the first array was drawn, its loads went from 8 to 7 kohm for the chain's bandwidth at
+ss_hot, so its tails carry 14 % more current and the V/R loop's replica is 14 % smaller. We reran
+the crossings where that change bears most: the loops at the corners that had broken them and at
+the two resistor extremes of sf, and the chain where its tail margin, bandwidth or gain was
+smallest. Each is one `signoff sim crossings/crossings.toml BENCH --corner CORNER`, with the first
+array extracted. The replica runs are of commit 098074f, the chain runs of commits 098074f
+(first three) and b9b9a92. The other crossing corners were not rerun.
+
+| Corner | V/R PM (deg) | common-mode PM (deg) | V/R loop gain (dB) | common-mode loop gain (dB) | start-up (ns) |
+|---|---|---|---|---|---|
+| sf_cold_rhigh_17 | 100.6 | 72.1 | 45.4 | 34.4 | 1698 |
+| sf_cold_rlow_17 | 96.6 | 75.9 | 37.9 | 29.8 | 1539 |
+| fs_cold_rlow_17 | 97.8 | 73.1 | 53.3 | 37.7 | 1671 |
+| ff_cold_rhigh_19 | 98.5 | 70.2 | 57.6 | 39.6 | 1664 |
+
+| Corner | gain | bandwidth (MHz) | A1 | A2 | tail 1 (mV) | tail 1, full scale (mV) | input 1, full scale (mV) | load 2 (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_rlow_17 | 27.7 | 383 | 3.50 | 7.91 | 45.6 | 42.2 | 164 | 137 |
+| fs_cold_rlow_17 | 27.2 | 382 | 3.42 | 7.94 | 38.0 | 34.6 | 185 | 90.2 |
+| ff_hot_rlow_17 | 17.5 | 365 | 2.77 | 6.33 | 107 | 104 | 87.6 | 116 |
+| fs_hot_rhigh_17 | 20.8 | 260 | 2.96 | 7.02 | 78.4 | 75.5 | 111 | 64.8 |
+| sf_hot_rlow_17 | 17.6 | 371 | 2.81 | 6.25 | 112 | 109 | 66.2 | 147 |
+
+Every row still holds. The smallest margins are now the first-stage tails at fs, -40 C with low
+resistors (34.6 mV at full scale, against 47.3 mV with 8 kohm loads) and the bandwidth at fs,
+85 C with high resistors (260 MHz against the row's 250 MHz). The V/R amplifier's own tail device
+is in triode at sf, -40 C (seen in the operating point at 8 kohm), and its loop gain is lowest
+there (37.9 dB with low resistors), so that is the first place to look if the loop is changed.

@@ -235,3 +235,38 @@ ladder's new capacitors draw mismatch too, so these 30 samples are other draws t
 the first stage's part moved from 2.50 mV to 2.81 mV with no change to the first stage. With two
 4 um fingers for each input device (6.1 % more sigma1) the total would be 3.43 mV on these draws
 and 3.15 mV on the earlier ones.
+
+## Chain bandwidth at ss_hot with the drawn array
+
+Once `signoff/nesaf.toml` took the array's layout key, `signoff sim signoff/nesaf.toml chain
+--corner ss_hot` read 238.9 MHz against the 250 MHz row (commit 41b47a3, extracted array with
+8 kohm loads and the 5.5/0.33 second-stage pair). The extracted wiring of 14.6 fF an output, 2.9 fF
+of it to the other output, is about twice the 8 fF estimate that the schematic carried. We ran
+the chain at ss_hot on four variants side by side (extracted, the same commit otherwise):
+
+| First-stage load | Second-stage pair | chain_bw at ss_hot | gain |
+|---|---|---|---|
+| 8 kohm | 5.5/0.33 | 238.9 MHz | 20.7 |
+| 8 kohm | 5/0.3 | 248.2 MHz | 20.5 |
+| 7 kohm | 5/0.3 | 269.4 MHz | 20.8 |
+| 7 kohm | 5.5/0.33 | 259.2 MHz | 21.0 |
+
+The loads are now 7 kohm, and the second stage keeps the larger pair for its offset. The V/R
+loop's replica is made of R1 units, so the tails follow to V_D1 / R1 (64.3 uA) and A1 moved only
+from 3.08 to 3.01 at ss_hot. The first array's VDD1 power grows by the same 14 %, which takes it
+over its 16 mW budget (a stretch row).
+
+## Tap error from the drawn array's gate tracks
+
+With the array extracted, `signoff sim signoff/nesaf.toml tap --corner ss_hot` read 9.5 mV
+against the 3.9 mV row (8.9 mV at tt), where the schematic had read 0.05 mV. Every tap moved the
+same way 4 ns after each full-scale step, most at the centre of the string and least near the
+ends, so the string was taking a common charge. The extracted netlist gave each tap 3.56 fF to
+VINP and 0.69 fF to VINN. Each input row's gate tracks ran REFA, REFB, INP, INN, so the tap on
+REFB lay beside INP in every slice while INN lay beside nothing but INP. A differential step then
+put about 1.4 fC into every tap. The gate tracks and their risers now run INP, REFA, REFB, INN.
+A tap is REFA in one slice and REFB in its mirror slice, so it lies beside INP in one and beside
+INN in the other. The extracted coupling is 3.36 fF and 3.71 fF, and the tap error is 0.21 mV at
+tt and 0.20 mV at ss_hot (`signoff sim`, commit b9b9a92, extracted). The metal3 VSS strap
+under the tails now starts right of the REFB riser, which had shorted every tap to VSS in the
+first try of the new order.
