@@ -2,11 +2,11 @@
 """Post script of the ramp bench: codes, TH timing and power from ramp.raw."""
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
+import bench_env
 import rawfile
 import thermometer
 
@@ -119,11 +119,6 @@ def measure(data, samples, start=0.0, vddd=1.8):
     return figures, codes
 
 
-def format_figure(value):
-    if isinstance(value, (int, np.integer)):
-        return str(int(value))
-    return f"{value:.6g}"
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of the ramp bench from its raw file.")
@@ -133,25 +128,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        path = arguments.raw
-        if path is None:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise PostError("no --raw given and SIGNOFF_DIR is not set")
-            path = os.path.join(folder, "ramp.raw")
-        # The logic threshold follows the corner's vddd, so a missing value must stop the run.
-        if "SIGNOFF_VDDD" not in os.environ:
-            raise PostError("SIGNOFF_VDDD is not set, so the logic threshold is unknown")
-        try:
-            vddd = float(os.environ["SIGNOFF_VDDD"])
-        except ValueError:
-            raise PostError(f"SIGNOFF_VDDD is {os.environ['SIGNOFF_VDDD']!r}, not a voltage") from None
-        if not 0.5 < vddd < 5:
-            raise PostError(f"SIGNOFF_VDDD = {vddd:g} V is no plausible supply")
+        path = bench_env.raw_path(arguments.raw, "ramp.raw")
+        vddd = bench_env.corner_vddd()
 
         data = rawfile.read(path)
         figures, codes = measure(data, arguments.samples, arguments.start, vddd)
-    except (PostError, rawfile.RawFileError, ValueError) as error:
+    except (PostError, bench_env.BenchEnvError, rawfile.RawFileError, ValueError) as error:
         print(f"ramp_post: {error}", file=sys.stderr)
         return 1
 
@@ -162,7 +144,7 @@ def main(argv=None):
     if missing:
         print(f"ramp_post: missing codes {' '.join(map(str, missing))}", file=sys.stderr)
     for name, value in figures.items():
-        print(f"{name} = {format_figure(value)}")
+        print(f"{name} = {bench_env.format_figure(value)}")
     return 0
 
 
