@@ -40,11 +40,11 @@ The code is the number of ones in TH[63:1]. Comparator k trips at (k - 32) LSB, 
 | Cell | Source | Contents | Supply |
 |---|---|---|---|
 | `nesaf_ladder` | xschem | 70 res_high_po units of about 101 ohm, MIM capacitors at VRB, the centre tap and VRT, and one between each pair of taps t(j) and t(-j) | VRT, VRB |
-| `nesaf_pre1` | xschem | one slice: two 8/0.23 nfet pairs with crossed drains, two tails, two res_high_po loads, averaging resistors | VDD1 |
-| `nesaf_pre1_array` | SPICE | 71 slices (four dummies at each end), ends of the averaging line cross-connected | VDD1 |
+| `nesaf_pre1` | xschem | one slice: two 8/0.23 nfet pairs with crossed drains, each device as two 4/0.23 fingers, two 20/0.5 tails as two fingers each, two 7 kohm res_high_po loads, averaging resistors | VDD1 |
+| `nesaf_pre1_array` | SPICE and Magic layout | 71 slices (four dummies at each end), ends of the averaging line cross-connected; drawn by `layout/nesaf_pre1_array.tcl`, and every bench simulates its extracted netlist | VDD1 |
 | `nesaf_pre2` | xschem | 5.5/0.33 nfet pair, low-Vt pfet and res_high_po loads, output common mode from PB2 | VDD2 |
-| `nesaf_cmbias` | xschem | replica second stage and the OTA that drives PB2 | VDD2 |
-| `nesaf_bias` | xschem | IBIAS diode, V/R loop (I_tail R1 held at a fixed fraction of VRB), mirror lines, reference drops | VDD1, VDD2 |
+| `nesaf_cmbias` | xschem | replica second stage and the OTA that drives PB2, with a low-Vt 8/4 mirror | VDD2 |
+| `nesaf_bias` | xschem | IBIAS diode, V/R loop (I_tail R1 held at a fixed fraction of VRB, a 1.5 kohm zero on its capacitor), mirror lines, reference drops | VDD1, VDD2 |
 | `nesaf_comp` | xschem | double-tail comparator, 3/0.15 input pair, SR output latch | VDDD |
 | `nesaf_clkdrv` | xschem | tapered inverters, CLK to CK and CKB | VDDD |
 | `nesaf_core` | SPICE | all of the above | |
@@ -102,8 +102,11 @@ samples of the offset bench take about 2.3 minutes each.
 `layout/nesaf_pre1_array.tcl` draws `nesaf_pre1_array` in Magic from the PDK's own device
 generators. Each slice is one cell, placed 71 times as xs0 to xs70 at a 12 um pitch. A slice holds
 its eight input fingers (4/0.23) in two rows, upper M1 M2 M3 M4 and lower M2 M1 M4 M3, so each
-pair is cross-coupled about its own centre. The four tail fingers (5/0.5) sit below in the order
-M5 M6 M6 M5, and every row ends in a dummy finger tied to VSS. Loads and averaging resistors are
+pair is cross-coupled about its own centre. Each input row's gate tracks run INP, REFA, REFB, INN.
+A tap is REFA in one slice and REFB in its mirror slice, so it lies beside VINP in one and beside
+VINN in the other, and a differential input step puts no common charge into the string. The four
+tail fingers (10/0.5) sit below in the order M5 M6 M6 M5, and every row ends in a dummy finger
+tied to VSS. Loads and averaging resistors are
 res_high_po strips between dummy strips, the averaging strip of each slice running to its
 neighbour's output node. Substrate taps run under VSS rails below the tails, between the input
 rows and under the resistors. A channel under the slices joins each tap T_j to its two slices
@@ -137,12 +140,14 @@ read 2.58 mV extracted, and the slice's schematic read 2.74 mV and 3.12 mV on th
 the mismatch draws in netlist order, which extraction changes.
 
 The tail nodes of every slice are labelled in the top cell (xs35.sa, xs35.sb), so a bench that
-instantiates the array itself can probe v(xpre1.xs35.sa) on the extracted netlist.
+instantiates the array itself can probe v(xpre1.xs35.sa) on the extracted netlist. signoff does
+not resolve such a probe through a SPICE level (v(xcore.xpre1.xs35.sa) inside `nesaf_core`), so
+the chain bench instantiates the chain's blocks itself.
 
 ## Building and testing
 
 The project needs the `signoff` command, the project's sign-off, installed on this machine with
-ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads
+ngspice, xschem, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
 | Command | What it does |
@@ -150,6 +155,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 | `make` | netlists the xschem cells into `build/netlist`, draws the first array and runs the typical ramp |
 | `make layout` | draws the first preamplifier array with Magic into `build/layout/nesaf_pre1_array.gds` |
 | `make test` | builds the netlists and the layout, runs the pytest tests of `scripts/`, then `signoff run` on every configuration in `signoff/` |
+| `make crossings` | each block's shortest bench at the crossing corners of `crossings/crossings.toml`, one run at a time, outside CI (about two hours) |
 | `.ci/run` | installs what the tests use, runs `make test` and prints `signoff/pending` |
 
 `signoff/nesaf.limits.toml` is the locked specification and is never edited here.
@@ -162,12 +168,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 | `xschem/` | leaf cells with their symbols |
 | `spice/` | `nesaf_pre1_array.spice` and `nesaf_core.spice` |
 | `layout/` | `nesaf_pre1_array.tcl`, the Magic script that draws the first preamplifier array from the PDK's device generators |
-| `benches/` | ngspice decks: ramp, offset, chain, tap, replica, and the comparator's own bench |
-| `scripts/` | measurement code (ramp and offset post-processing), the offset budget, netlist generators |
-| `benches/` | ngspice decks: ramp, sine, offset, chain, tap, replica, and the comparator's own bench |
-| `scripts/` | measurement code (ramp, sine and offset post-processing), the offset budget, netlist generators |
-| `tests/` | pytest tests of the scripts; inputs in `tests/cases` |
-| `doc/` | `design_review.rst`, `failures.md`, pictures of the first array's layout |
+| `benches/` | ngspice decks: ramp, sine, offset, chain, tap, replica, the comparator's own bench, and `pre1_offset` for the first array alone |
+| `scripts/` | measurement code (ramp, sine and offset post-processing), the offset budget, netlist generators, the layout picture (`layout_png.py`) |
+| `crossings/` | `crossings.toml`, the configuration of `make crossings` |
+| `tests/` | pytest tests of the scripts; inputs in `tests/cases`, planted faults in `tests/faults` |
+| `doc/` | `design_review.rst`, `failures.md`, `crossings.md`, pictures of the first array's layout |
 
 Generated files say so in their first line and name their generator: `scripts/gen_core.py` writes
 `spice/nesaf_core.spice`, `benches/th_load.spice` and `benches/core_nodeset.spice`,
