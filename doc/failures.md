@@ -209,6 +209,10 @@ second stage's delay still spreads by up to 27 ps between the middle and the end
 code off is an end sample. The excess error is inside the 0.06 LSB^2 that the SNDR budget gives
 the dynamic error at ss_hot and just over it at tt.
 
+With the first array drawn and extracted, 7 kohm loads and the gate tracks of the next entry
+(`signoff sim signoff/nesaf.toml sine` at commit b9b9a92, no mismatch), the loss is 2.08 dB at tt
+(SNDR 36.9 dB) and 2.63 dB at ss_hot (34.7 dB), inside the 3 dB row at both corners.
+
 ## Second-stage offset at ff_hot
 
 The CI run of commit 0f5801a read 1.83 mV for the second stage's part of the offset at ff_hot
@@ -270,3 +274,6 @@ INN in the other. The extracted coupling is 3.36 fF and 3.71 fF, and the tap err
 tt and 0.20 mV at ss_hot (`signoff sim`, commit b9b9a92, extracted). The metal3 VSS strap
 under the tails now starts right of the REFB riser, which had shorted every tap to VSS in the
 first try of the new order.
+
+The same common charge had cost the sine bench too. Before the new order it read a loss of
+2.61 dB at tt and 3.87 dB at ss_hot (commit 098074f, extracted), and after it 2.08 dB and 2.63 dB.
