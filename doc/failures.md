@@ -267,7 +267,7 @@ against the 3.9 mV row (8.9 mV at tt), where the schematic had read 0.05 mV. Eve
 same way 4 ns after each full-scale step, most at the centre of the string and least near the
 ends, so the string was taking a common charge. The extracted netlist gave each tap 3.56 fF to
 VINP and 0.69 fF to VINN. Each input row's gate tracks ran REFA, REFB, INP, INN, so the tap on
-REFB lay beside INP in every slice while INN lay beside nothing but INP. A differential step then
+a slice's REFB lay beside INP, and no tap lay beside INN. A differential step then
 put about 1.4 fC into every tap. The gate tracks and their risers now run INP, REFA, REFB, INN.
 A tap is REFA in one slice and REFB in its mirror slice, so it lies beside INP in one and beside
 INN in the other. The extracted coupling is 3.36 fF and 3.71 fF, and the tap error is 0.21 mV at
