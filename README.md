@@ -55,47 +55,49 @@ cycle. The comparators reset while CLK is low and decide on its rising edge.
 
 ## Results
 
-Every figure below comes from the schematics, with junction areas and estimated wire loads, in
-the whole CI run (`.ci/run` in a fresh clone) of commit 0f5801a, which ended SIGNOFF OPEN. That
-run had no drawn block, so none of these figures comes from an extracted layout, and the model
-and the encoder are not built. The first array's own figures, extracted, follow below.
+Every figure below comes from `signoff sim signoff/nesaf.toml BENCH --corner CORNER`, one bench at
+one corner, with the first preamplifier array extracted from its layout and every other block on
+its schematic with junction areas and estimated wire loads. The run's commit is named beside each
+group. The model and the encoder are not built.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| missing codes, bubbles, falls on the 128-cycle ramp | 0 each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| latest TH change after CK (ns) | at most 1.5 | 0.48 | 0.66 | 0.74 | 0.34 |
-| earliest TH change after CK (ns) | at least 0.2 | 0.34 | 0.46 | 0.47 | 0.28 |
-| offset sigma, 30 samples (mV) | at most 4 | 3.17 | 3.25 | 3.00 | 3.41 |
-| first stage part, sigma1 (mV) | 3.46 | 2.50 | 2.48 | 2.50 | 2.50 |
-| second stage part, sigma2 / A1 (mV) | 1.73 | 1.55 | 1.68 | 1.30 | 1.83 (over) |
-| comparator part, sigma_c / (A1 A2) (mV) | 1.0 | 0.59 | 0.65 | 0.45 | 0.79 |
-| chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 23.2 | 20.3 | 33.2 | 17.2 |
-| chain bandwidth (MHz) | at least 250 | 339 | 277 | 296 | 401 |
-| ladder tap error after a full-scale step (mV) | at most 3.9 | 0.034 | 0.048 | 0.013 | 0.114 |
-| bias loops' phase margin, worse of the two (deg) | at least 60 | 66.4 | 69.4 | 62.3 | 69.9 |
-| bias loops' start-up after a supply ramp (ns) | at most 3000 | 1549 | 1657 | 1806 | 1409 |
-| comparator decisions at 0.5 to 100 mV overdrive | 0 wrong | 0 | 0 | 0 | 0 |
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | Commit |
+|---|---|---|---|---|---|---|
+| missing codes, bubbles, falls on the 128-cycle ramp | 0 each | 0, 0, 0 | | | | 098074f |
+| latest TH change after CK (ns) | at most 1.5 | 0.44 | | | | 098074f |
+| earliest TH change after CK (ns) | at least 0.2 | 0.34 | | | | 098074f |
+| chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 23.8 | 21.0 | 33.6 | 18.0 | 098074f |
+| chain bandwidth (MHz) | at least 250 | 315 | 259 | 280 | 366 | 098074f |
+| headroom, first-stage tails, balanced and full scale (mV) | above 0 | 91, 88 | 84, 81 | 65, 62 | 111, 107 | 098074f |
+| ladder tap error after a full-scale step (mV) | at most 3.9 | 0.21 | 0.20 | | | b9b9a92 |
+| bias loops' phase margin, worse of the two (deg) | at least 60 | 75.1 | 76.3 | 70.9 | 79.3 | 098074f |
+| bias loops' start-up after a supply ramp (ns) | at most 3000 | 1636 | 1790 | 1877 | 1475 | 098074f |
+| 60.5 MHz sine, loss against an ideal quantiser (dB) | at most 3 | 2.08 | 2.63 | | | b9b9a92 |
+| 60.5 MHz sine, SNDR and SFDR (dB) | 33 and 45 (stretch) | 36.9, 42.6 | 34.7, 39.8 | | | b9b9a92 |
 
-The offset parts are stretch rows that gate nothing. The offset sigma has less margin than the
-budget's 2.8 mV suggests, mostly from the low-Vt loads of the second stage.
+The ss_hot chain run was made in a second work tree with the 7 kohm loads on commit 41b47a3, the
+design of 098074f. An empty cell is a corner that was not run. Power at tt over the ramp is
+28.0 mW in all (row: at most 50 mW), with 16.6 mW on VDD1 (budget 16 mW), 9.97 mW on VDD2
+(budget 6 mW), 1.25 mW on VDDD (budget 2 mW) and 0.042 mW from the references (budget 1 mW).
+The first array and the second stage are over their budgets, which are stretch rows, because
+both draw their current from the V/R loop, whose current rose by 14 % when the loads went from 8
+to 7 kohm for the chain's bandwidth with the drawn array.
 
-Power at tt, by supply:
+### Run times
 
-| Block | Budget | tt |
-|---|---|---|
-| whole converter (row: at most 50 mW) | 25 mW | 24.8 mW |
-| first array, VDD1 | 16 mW | 14.5 mW |
-| second stage, replica and bias, VDD2 | 6 mW | 8.86 mW (over) |
-| comparators and clock, VDDD | 2 mW | 1.26 mW |
-| ladder, from VRT and VRB | 1 mW | 0.042 mW |
+Each bench's time for one run, from the `signoff sim` runs above on a machine that ran up to eight
+simulations at once. CI runs every bench at the four locked corners (offset with 30 samples at
+each, so 120 runs) and the sine at tt and ss_hot.
 
-The comparator takes 171 fJ a decision at tt. Every row not met, and every part not built, is
-in `signoff/pending`, which CI prints.
-
-The typical ramp takes 26 minutes on one otherwise idle core (`signoff sim signoff/nesaf.toml
-ramp --corner tt`, 50 ps maximum step) and about 34 minutes when CI loads every core. It is the
-longest single run. The whole CI run took 60 minutes on 8 cores, of which the 120 mismatch
-samples of the offset bench take about 2.3 minutes each.
+| Bench | Minutes a run |
+|---|---|
+| ramp | 30 (tt) |
+| offset, one sample | 3.2 |
+| sine | 17 to 18 |
+| chain | 3.5 to 4 |
+| tap | 4.8 |
+| comp | 2.6 |
+| replica | 0.4 |
+| pre1_offset, one sample (first array alone) | 0.5 |
 
 ## First array layout
 
