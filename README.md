@@ -55,49 +55,73 @@ cycle. The comparators reset while CLK is low and decide on its rising edge.
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/nesaf.toml BENCH --corner CORNER`, one bench at
-one corner, with the first preamplifier array extracted from its layout and every other block on
-its schematic with junction areas and estimated wire loads. The run's commit is named beside each
-group. The model and the encoder are not built.
+Every figure below comes from the whole CI run (`.ci/run` in a fresh clone with an empty HOME) of
+commit 19f3147, which ended SIGNOFF OPEN on `signoff/nesaf.toml` with only the model, the
+encoder and the flow open. The first preamplifier array is extracted from its layout, and every
+other block is its schematic with junction areas and estimated wire loads. The model and the
+encoder are not built.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_hot | Commit |
-|---|---|---|---|---|---|---|
-| missing codes, bubbles, falls on the 128-cycle ramp | 0 each | 0, 0, 0 | | | | 098074f |
-| latest TH change after CK (ns) | at most 1.5 | 0.44 | | | | 098074f |
-| earliest TH change after CK (ns) | at least 0.2 | 0.34 | | | | 098074f |
-| chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 23.8 | 21.0 | 33.6 | 18.0 | 098074f |
-| chain bandwidth (MHz) | at least 250 | 315 | 259 | 280 | 366 | 098074f |
-| headroom, first-stage tails, balanced and full scale (mV) | above 0 | 91, 88 | 84, 81 | 65, 62 | 111, 107 | 098074f |
-| ladder tap error after a full-scale step (mV) | at most 3.9 | 0.21 | 0.20 | | | b9b9a92 |
-| bias loops' phase margin, worse of the two (deg) | at least 60 | 75.1 | 76.3 | 70.9 | 79.3 | 098074f |
-| bias loops' start-up after a supply ramp (ns) | at most 3000 | 1636 | 1790 | 1877 | 1475 | 098074f |
-| 60.5 MHz sine, loss against an ideal quantiser (dB) | at most 3 | 2.08 | 2.63 | | | b9b9a92 |
-| 60.5 MHz sine, SNDR and SFDR (dB) | 33 and 45 (stretch) | 36.9, 42.6 | 34.7, 39.8 | | | b9b9a92 |
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| missing codes, bubbles, falls on the 128-cycle ramp | 0 each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| latest TH change after CK (ns) | at most 1.5 | 0.44 | 0.64 | 0.76 | 0.37 |
+| earliest TH change after CK (ns) | at least 0.2 | 0.34 | 0.46 | 0.47 | 0.28 |
+| offset sigma, 30 samples (mV) | at most 4 | 2.71 | 2.80 | 2.52 | 2.94 |
+| first stage part, sigma1 (mV) | 3.46 (stretch) | 1.92 | 1.91 | 1.91 | 1.92 |
+| second stage part, sigma2 / A1 (mV) | 1.73 (stretch) | 1.48 | 1.57 | 1.26 | 1.69 |
+| comparator part, sigma_c / (A1 A2) (mV) | 1.0 (stretch) | 0.52 | 0.56 | 0.37 | 0.65 |
+| chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 23.8 | 21.0 | 33.6 | 18.0 |
+| chain bandwidth (MHz) | at least 250 | 318 | 261 | 281 | 370 |
+| headroom of the first-stage tails, balanced and full scale (mV) | above 0 | 91, 88 | 84, 81 | 65, 62 | 111, 107 |
+| headroom of the first-stage inputs, balanced and full scale (mV) | above 0 | 668, 217 | 541, 91 | 624, 149 | 718, 284 |
+| headroom of the second-stage inputs (mV) | above 0 | 670 | 632 | 743 | 614 |
+| headroom of the second-stage tails (mV) | above 0 | 314 | 217 | 211 | 404 |
+| headroom of the second-stage loads (mV) | above 0 | 134 | 110 | 172 | 109 |
+| ladder tap error after a full-scale step (mV) | at most 3.9 | 0.21 | 0.20 | 0.21 | 0.25 |
+| bias loops' phase margin, worse of the two (deg) | at least 60 | 75.1 | 76.3 | 70.9 | 79.3 |
+| bias loops' start-up after a supply ramp (ns) | at most 3000 | 1636 | 1790 | 1877 | 1475 |
+| comparator decisions at 0.5 to 100 mV overdrive | 0 wrong | 0 | 0 | 0 | 0 |
+| 60.5 MHz sine, loss against an ideal quantiser (dB) | at most 3 | 2.08 | 2.63 |  |  |
+| 60.5 MHz sine, SNDR (dB) | at least 33 (stretch) | 36.9 | 34.7 |  |  |
+| 60.5 MHz sine, SFDR (dB) | at least 45 (stretch) | 42.6 | 39.8 |  |  |
 
-The ss_hot chain run was made in a second work tree with the 7 kohm loads on commit 41b47a3, the
-design of 098074f. An empty cell is a corner that was not run. Power at tt over the ramp is
-28.0 mW in all (row: at most 50 mW), with 16.6 mW on VDD1 (budget 16 mW), 9.97 mW on VDD2
-(budget 6 mW), 1.25 mW on VDDD (budget 2 mW) and 0.042 mW from the references (budget 1 mW).
-The first array and the second stage are over their budgets, which are stretch rows, because
-both draw their current from the V/R loop, whose current rose by 14 % when the loads went from 8
-to 7 kohm for the chain's bandwidth with the drawn array.
+The offset parts and the sine's SNDR and SFDR are stretch rows that gate nothing. Power at tt over
+the ramp is 28.0 mW in all (row: at most 50 mW):
+
+| Block | Budget | tt |
+|---|---|---|
+| first array, VDD1 | 16 mW | 16.6 mW (over) |
+| second stage, replica and bias, VDD2 | 6 mW | 9.97 mW (over) |
+| comparators and clock, VDDD | 2 mW | 1.25 mW |
+| ladder, from VRT and VRB | 1 mW | 0.042 mW |
+
+The first array and the second stage both draw their current from the V/R loop, whose current
+rose by 14 % when the loads went from 8 to 7 kohm for the chain's bandwidth with the drawn array.
+The comparator takes 171 fJ a decision at tt. Every row not met, and every part not built, is in
+`signoff/pending`, which CI prints.
 
 ### Run times
 
-Each bench's time for one run, from the `signoff sim` runs above on a machine that ran up to eight
-simulations at once. CI runs every bench at the four locked corners (offset with 30 samples at
-each, so 120 runs) and the sine at tt and ss_hot.
+Each bench's time for one run in the CI run of commit 19f3147, which ran eight simulations at
+once on 8 cores. CI runs every bench at the four locked corners, the offset with 30 samples at
+each (120 runs), and the sine at tt and ss_hot.
 
-| Bench | Minutes a run |
-|---|---|
-| ramp | 30 (tt) |
-| offset, one sample | 3.2 |
-| sine | 17 to 18 |
-| chain | 3.5 to 4 |
-| tap | 4.8 |
-| comp | 2.6 |
-| replica | 0.4 |
-| pre1_offset, one sample (first array alone) | 0.5 |
+| Bench | Minutes a run | CPU minutes in CI |
+|---|---|---|
+| ramp | 27.3 to 28.9 | 113 |
+| offset, one sample | 2.1 to 3.5 | 347 |
+| sine | 14.8 to 15.5 | 30 |
+| tap | 4.1 to 4.5 | 17 |
+| chain | 2.9 to 3.3 | 12 |
+| comp | 2.3 to 2.7 | 10 |
+| replica | 1.2 to 1.3 | 5 |
+
+`signoff run signoff/nesaf.toml` took 78 minutes for its rows and 3.4 minutes for the circuit
+fault, which reruns chain_gain at every corner. The sine ran last, alone, for its last 15 minutes,
+so the benches are now listed longest first. `signoff run signoff/pre1_array.toml` then took
+DRC, LVS and extraction in about a minute and its 120 first-array samples in about 0.5 minutes
+each. The whole CI run took 87 minutes, over the 75 minutes that we aim for. With the benches
+reordered we expect about 12 minutes less, which has not been measured yet.
 
 ## First array layout
 
@@ -123,23 +147,24 @@ extracted array carry the same mismatch draws.
 ![One slice: tails, input rows, averaging and load strips](doc/pre1_slice.png)
 
 `signoff/pre1_array.toml` (kind analog) judges the drawn array on its own. Figures from the
-extracted layout, `signoff run signoff/pre1_array.toml` at commit f70e459, which ended SIGNOFF PASS
-in 24 minutes on two cores:
+extracted layout in the CI run of commit 19f3147, which ended SIGNOFF PASS on this configuration:
 
 | Check | Result |
 |---|---|
 | DRC, the PDK's KLayout deck and Magic's full rules | no violation |
 | LVS | 1138 devices and 202 ports match |
-| area (um²) | 104,759 (862 um by 121 um) |
-| wiring on each output node (fF) | 13.7 to 14.7 (2.9 of it to the other output), against 8 fF of estimate plus about 9 fF of room |
-| wiring of the whole array (fF) | 8497 |
-| first-stage offset sigma1 of path 32, 30 samples (mV), at most 3.46 | 1.93 (tt), 1.92 (ss_hot), 1.92 (ss_cold), 1.93 (ff_hot) |
+| area (um²) | 104,396 |
+| wiring of the whole array (fF) | 8872 |
+| first-stage offset sigma1 of path 32, 30 samples (mV), at most 3.46 | 3.10 (tt), 3.07 (ss_hot), 3.10 (ss_cold), 3.10 (ff_hot) |
+| layout fault (one tail finger on the wrong pair) | caught by LVS |
 
-The row draws the same 30 seeds at every corner, which is why its four values lie so close. A
-second set of 30 seeds (`signoff sim signoff/pre1_array.toml pre1_offset --corner tt --seed 2`)
-read 2.58 mV extracted, and the slice's schematic read 2.74 mV and 3.12 mV on the two seed sets
-(`--schematic`). The extracted and schematic samples cannot be paired, because ngspice hands out
-the mismatch draws in netlist order, which extraction changes.
+Each output node carries 14.6 fF of extracted wiring, 2.9 fF of it to the other output, against
+8 fF of estimate plus about 9 fF of room (the extracted netlist of commit b9b9a92, read outside
+signoff). The row draws the same 30 seeds at every corner, which is why its four values lie so
+close. The same bench with 8 kohm loads and 10/0.5 tails (commit f70e459) read 1.93 mV on these
+seeds and 2.58 mV on a second set (`--seed 2`). The offset bench of `signoff/nesaf.toml` reads the first
+stage's part as 1.91 to 1.92 mV on its own draws. Extracted and schematic samples cannot be
+paired, because ngspice hands out the mismatch draws in netlist order, which extraction changes.
 
 The tail nodes of every slice are labelled in the top cell (xs35.sa, xs35.sb), so a bench that
 instantiates the array itself can probe v(xpre1.xs35.sa) on the extracted netlist. signoff does
