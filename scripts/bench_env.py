@@ -4,6 +4,8 @@ import os
 
 import numpy as np
 
+import rawfile
+
 
 class BenchEnvError(Exception):
     pass
@@ -36,3 +38,19 @@ def format_figure(value):
     if isinstance(value, (int, np.integer)):
         return str(int(value))
     return f"{value:.6g}"
+
+
+def read_vectors(data, names):
+    """The named vectors of a raw file, each present and finite."""
+    vectors, missing = {}, []
+    for name in names:
+        try:
+            vectors[name] = rawfile.vector(data, name)
+        except KeyError:
+            missing.append(name)
+    if missing:
+        raise BenchEnvError(f"missing vectors: {', '.join(missing)}")
+    bad = [name for name, values in vectors.items() if not np.all(np.isfinite(values))]
+    if bad:
+        raise BenchEnvError(f"NaN or infinite values in: {', '.join(bad)}")
+    return vectors

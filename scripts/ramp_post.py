@@ -26,18 +26,7 @@ class PostError(Exception):
 def load(data):
     names = ["time", "ck"] + [f"th{bit}" for bit in range(1, thermometer.WIDTH + 1)]
     names += [f"{kind}_{source}" for source in SOURCES for kind in ("v", "i")]
-    vectors, missing = {}, []
-    for name in names:
-        try:
-            vectors[name] = rawfile.vector(data, name)
-        except KeyError:
-            missing.append(name)
-    if missing:
-        raise PostError(f"missing vectors: {', '.join(missing)}")
-    bad = [name for name, values in vectors.items() if not np.all(np.isfinite(values))]
-    if bad:
-        raise PostError(f"NaN or infinite values in: {', '.join(bad)}")
-    return vectors
+    return bench_env.read_vectors(data, names)
 
 
 def sampled_cycles(time, clock, threshold, samples, start):

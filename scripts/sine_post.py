@@ -22,18 +22,7 @@ class PostError(Exception):
 
 def load(data):
     names = ["time", "ck", "vin"] + [f"th{bit}" for bit in range(1, thermometer.WIDTH + 1)]
-    vectors, missing = {}, []
-    for name in names:
-        try:
-            vectors[name] = rawfile.vector(data, name)
-        except KeyError:
-            missing.append(name)
-    if missing:
-        raise PostError(f"missing vectors: {', '.join(missing)}")
-    bad = [name for name, values in vectors.items() if not np.all(np.isfinite(values))]
-    if bad:
-        raise PostError(f"NaN or infinite values in: {', '.join(bad)}")
-    return vectors
+    return bench_env.read_vectors(data, names)
 
 
 def decision_instants(time, clock, threshold, samples, start):
