@@ -36,17 +36,21 @@ test: netlists layout
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-# Each block's shortest bench at the crossing corners, one run at a time; outside CI
+# Each block's shortest bench at the crossing corners, outside CI; one target a run, so that
+# `make -j4 crossings` runs four at a time
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/crossings.toml)
 CROSSING_BENCHES := replica chain tap comp
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)-$(corner).txt))
 
-crossings: netlists
-	@mkdir -p build/crossings
-	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
-	  echo "== $$bench at $$corner"; \
-	  signoff sim crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner \
-	    > build/crossings/$$bench-$$corner.txt 2>&1; cat build/crossings/$$bench-$$corner.txt; \
-	done; done
+crossings: $(CROSSING_RUNS)
+	@cat $(CROSSING_RUNS)
+
+build/crossings/%.txt: netlists layout
+	@mkdir -p $(@D)
+	@bench=$$(echo $* | cut -d- -f1); corner=$$(echo $* | cut -d- -f2-); \
+	  echo "== $$bench at $$corner" > $@.tmp; \
+	  signoff sim crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$* >> $@.tmp 2>&1 \
+	  || { cat $@.tmp; rm -f $@.tmp; exit 1; }; mv $@.tmp $@
 
 clean:
 	rm -rf build

@@ -25,7 +25,8 @@ rinp inp_s vinp 50
 binn inn_s 0 v={vcm}-v(vd)/2
 rinn inn_s vinn 50
 
-vclk clk_s 0 pulse(0 {vddd} 4n 100p 100p 3.9n 8n)
+* one rising edge at 1 ns; TH is read at 4.9 ns, before CK falls
+vclk clk_s 0 pulse(0 {vddd} 1n 100p 100p 3.9n 8n)
 rclk clk_s clk 50
 
 xladder vrt vrb 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
@@ -70,9 +71,9 @@ vclkn clkn 0 0
 save o32p o32n q32p q32n th vddd
 
 * DC zero crossings of the first and second stage on path 32
-* 2 mV steps, because every DC point of the extracted array takes gmin steps; the chain is
-* linear well beyond a step, so interpolation loses nothing
-dc vd -24m 24m 2m
+* 4 mV steps, because every DC point of the extracted array takes gmin steps (about a second
+* each); on tt sample 1 the crossings moved by under 0.001 mV against 2 mV steps
+dc vd -24m 24m 4m
 let first = v(o32p) - v(o32n)
 let second = v(q32p) - v(q32n)
 meas dc off1 when first=0
@@ -81,17 +82,19 @@ let off1_mv = off1 * 1000
 let off2_mv = (off12 - off1) * 1000
 print off1_mv off2_mv
 
-* Bisection of the decision at the second rising edge, read at the falling edge after it. The
-* comparator's own offset referred to the input is under a millivolt, so the bracket is the second
-* stage's crossing +-6 mV, and seven halvings leave 0.094 mV. The bisection's state lives in
+* Bisection of the first decision after the operating point, read before CK falls. The
+* comparator's own offset referred to the input is under 0.7 mV sigma at every corner, so the
+* bracket is the second stage's crossing +-3 mV (over 4 sigma), and six halvings leave 0.094 mV.
+* One decision a transient: on tt sample 1, deciding at the second edge of a 16.2 ns run, as
+* before, gave the same nine decisions in 1.7 times the time. The bisection's state lives in
 * variables, because each transient makes a new current plot. Moving the input by alter without
-* a reset ran about 20 % slower in a side-by-side run, so each step resets.
+* a reset ran slower in side-by-side runs, so each step resets.
 set off12 = "$&off12"
-let low = off12 - 6m
-let high = off12 + 6m
+let low = off12 - 3m
+let high = off12 + 3m
 set low = "$&low"
 set high = "$&high"
-foreach step 0 1 2 3 4 5 6 7 8
+foreach step 0 1 2 3 4 5 6 7
   if $step = 0
     set vin = $low
   else
@@ -104,9 +107,9 @@ foreach step 0 1 2 3 4 5 6 7 8
   end
   alterparam vdset = $vin
   reset
-  tran 20p 16.2n
-  meas tran vth find v(th) at=15.9n
-  meas tran vsupply find v(vddd) at=15.9n
+  tran 20p 5.1n
+  meas tran vth find v(th) at=4.9n
+  meas tran vsupply find v(vddd) at=4.9n
   let decision = vth gt vsupply / 2
   echo bisect $step $vin $&decision
   if $step gt 1

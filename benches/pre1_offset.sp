@@ -50,8 +50,9 @@ save o32p o32n
 
 * DC zero crossing of path 32 alone, without the second stages that the offset bench adds.
 * The extracted array needs gmin stepping at every point, so the sweep is coarse: the stage is
-* linear over it, and 5 mV steps read the same crossing as 0.5 mV steps to within 0.1 uV.
-dc vd -40m 40m 5m
+* linear over it: 5 mV steps read the same crossing as 0.5 mV steps to within 0.1 uV, and 10 mV
+* steps the same as 5 mV steps to within 0.001 mV on four samples at tt.
+dc vd -40m 40m 10m
 let first = v(o32p) - v(o32n)
 meas dc off1 when first=0
 let off1_mv = off1 * 1000
