@@ -281,6 +281,9 @@ foreach layer {metal2 metal3 metal4} {
 }
 rect via2 40 [expr {$y_vdd - 250}] [expr {$WIDTH - 40}] [expr {$y_vdd + 450}]
 rect via3 60 [expr {$y_vdd - 230}] [expr {$WIDTH - 60}] [expr {$y_vdd + 430}]
+# and on metal5, whose 0.0285 ohm/sq carries the array's 8 mA along its 862 um
+rect metal5 0 [expr {$y_vdd - 300}] $WIDTH [expr {$y_vdd + 500}]
+rect via4 100 [expr {$y_vdd - 200}] [expr {$WIDTH - 100}] [expr {$y_vdd + 400}]
 
 # VSS under the tails: the bottom rail strapped to metal2, and through metal3 clear of the
 # reference risers to a metal4 band over the tails, which carry the array's whole current
@@ -290,6 +293,9 @@ rect metal3 520 -100 [expr {$WIDTH - 40}] 390
 rect via2 560 -60 [expr {$WIDTH - 80}] 350
 rect metal4 0 -150 $WIDTH 1600
 rect via3 570 -50 [expr {$WIDTH - 90}] 340
+# the tails' current sets their gate drive, so VSS also runs on metal5 over the metal4 band
+rect metal5 0 -150 $WIDTH 1600
+rect via4 100 -50 [expr {$WIDTH - 100}] 1500
 
 # risers
 riser $RISER(REFA) 0 $upper_gate(REFA)
@@ -376,8 +382,11 @@ proc port_label {name layer x y index {half 32}} {
     port make $index
 }
 set index 0
-port_label VDD1 metal2 100 $y_vdd [incr index] 300
-port_label VSS metal1 100 $y_rail0 [incr index] 70
+# the supplies on their metal5 bands at the array's centre, where the core joins them, so that
+# neither band carries more than half the array's current for half its length
+set centre [expr {$SLICES * $WIDTH / 2}]
+port_label VDD1 metal5 $centre [expr {$y_vdd + 100}] [incr index] 400
+port_label VSS metal5 $centre 725 [incr index] 875
 port_label VINP metal2 100 $upper_gate(INP) [incr index]
 port_label VINN metal2 100 $upper_gate(INN) [incr index]
 port_label NB1 metal2 100 $y_nb1 [incr index]
