@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout ramp test crossings clean
+.PHONY: all netlists layout pictures ramp test crossings clean
 
 all: netlists layout ramp
 
@@ -28,6 +28,11 @@ build/layout/nesaf_pre1_array.gds: layout/nesaf_pre1_array.tcl scripts/chain_cel
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nesaf_pre1_array.tcl < /dev/null > build/layout/magic.log 2>&1
 	@! grep -n -i 'error' build/layout/magic.log || { echo "magic reported errors, see build/layout/magic.log"; rm -f $@; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+# the layout pictures of the README, from the drawn GDS
+pictures: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/nesaf_pre1_array.gds doc/pre1_array.png --size 1600x240
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/nesaf_pre1_array.gds doc/pre1_slice.png --cell nesaf_pre1 --size 400x800
 
 ramp: netlists
 	signoff sim signoff/nesaf.toml ramp --corner tt

@@ -118,9 +118,11 @@ Later cases
      - serious
      - Every bench solves with KLU. The chain bench loads each second stage with the input stage
        of a comparator in reset, so no DC point carries the output latches (7 to 8 minutes a
-       corner became under 4). The offset bench sweeps in 2 mV steps, brackets the comparator's
-       bisection at the second stage's own crossing and moves the input by alter, not reset. The
-       circuit fault is aimed at chain_gain and the layout fault at LVS.
+       corner became under 4). The offset bench sweeps in 4 mV steps, brackets the comparator's
+       bisection at the second stage's own crossing +-3 mV and takes one decision a transient,
+       from the operating point to 5.1 ns (7.0 against 14.9 CPU minutes for four samples at tt,
+       the same thresholds to one 0.094 mV step). The first array's own offset sweeps in 10 mV
+       steps. The circuit fault is aimed at chain_gain and the layout fault at LVS.
      - Bench times in the CI log, listed in the README.
    * - R15. Each extracted finger has its own mismatch draw, and narrow fingers raise the PDK's
        factor, so a split input pair has more offset than the budget took.
@@ -158,3 +160,14 @@ Later cases
      - The tracks and risers now run INP, REFA, REFB, INN, and each tap lies beside VINP in one
        slice and beside VINN in its mirror slice.
      - ``tap`` at every corner on the extracted array.
+   * - The first array's supply bands were checked only by sheet-resistance arithmetic, because
+       the array is extracted with capacitance only. Extracted with resistance and fed at the
+       left end, VSS rose by 18 mV under the far tails and VDD1 fell by 18 mV, and path 32's
+       output common mode rose by 78 mV from the lost tail current (scratch Magic extraction of
+       commit 5cecadb, operating point at tt).
+     - serious
+     - Both bands also run on metal5 with via4 along each slice, and both are labelled at the
+       array's centre, where the core joins them. The spread of the 63 output common modes is
+       5.1 mV at tt (``signoff sim signoff/pre1_rails.toml rails --corner tt``, commit c600e6c).
+     - Row rails_cm_spread in ``signoff/pre1_rails.toml``, on the array extracted with
+       resistance at every corner.

@@ -137,8 +137,10 @@ res_high_po strips between dummy strips, the averaging strip of each slice runni
 neighbour's output node. Substrate taps run under VSS rails below the tails, between the input
 rows and under the resistors. A channel under the slices joins each tap T_j to its two slices
 (j and 70 - j), one metal2 track a tap, and the two cross-connected termination strips sit left
-of xs0. VDD1 runs in a 4 um band on metal2 to metal4 over the loads, and VSS in a metal4 band over
-the tails, strapped to the tap rail below them. Sizes are read from `scripts/chain_cells.py`,
+of xs0. VDD1 runs in a 4 um band on metal2 to metal5 over the loads, and VSS in an 8.75 um band
+on metal4 and metal5 over the tails, strapped to the tap rail below them. Both bands are
+labelled on metal5 at the array's centre, where the core joins them, so neither carries more than
+half of the array's 8 mA for half of its 862 um. `make pictures` draws the two pictures below. Sizes are read from `scripts/chain_cells.py`,
 which also writes the slice's schematic with one device a finger, so the schematic and the
 extracted array carry the same mismatch draws.
 
@@ -166,6 +168,14 @@ seeds and 2.58 mV on a second set (`--seed 2`). The offset bench of `signoff/nes
 stage's part as 1.91 to 1.92 mV on its own draws. Extracted and schematic samples cannot be
 paired, because ngspice hands out the mismatch draws in netlist order, which extraction changes.
 
+`signoff/pre1_rails.toml` (kind analog) extracts the same layout with wiring resistance and runs
+the `rails` bench, an operating point of the array with the ladder and the bias cell at
+mid-scale. Each path's output common mode is VDD1 at its slice less its load's drop, which follows
+the tail current, and the tails lose about 1 % of their current for each millivolt that VSS rises
+under them. Row rails_cm_spread holds the spread of the 63 output common modes to 10 mV. Fed
+from one end and without metal5, the bands had moved path 32's common mode by 78 mV (see
+`doc/failures.md`).
+
 The tail nodes of every slice are labelled in the top cell (xs35.sa, xs35.sb), so a bench that
 instantiates the array itself can probe v(xpre1.xs35.sa) on the extracted netlist. signoff does
 not resolve such a probe through a SPICE level (v(xcore.xpre1.xs35.sa) inside `nesaf_core`), so
@@ -182,7 +192,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 | `make` | netlists the xschem cells into `build/netlist`, draws the first array and runs the typical ramp |
 | `make layout` | draws the first preamplifier array with Magic into `build/layout/nesaf_pre1_array.gds` |
 | `make test` | builds the netlists and the layout, runs the pytest tests of `scripts/`, then `signoff run` on every configuration in `signoff/` |
-| `make crossings` | each block's shortest bench at the crossing corners of `crossings/crossings.toml`, one run at a time, outside CI (about two hours) |
+| `make pictures` | draws the layout pictures in `doc/` from the GDS |
+| `make -j4 crossings` | each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, one make target a run (about 50 minutes at four at a time) |
 | `.ci/run` | installs what the tests use, runs `make test` and prints `signoff/pending` |
 
 `signoff/nesaf.limits.toml` is the locked specification and is never edited here.
@@ -195,7 +206,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 | `xschem/` | leaf cells with their symbols |
 | `spice/` | `nesaf_pre1_array.spice` and `nesaf_core.spice` |
 | `layout/` | `nesaf_pre1_array.tcl`, the Magic script that draws the first preamplifier array from the PDK's device generators |
-| `benches/` | ngspice decks: ramp, sine, offset, chain, tap, replica, the comparator's own bench, and `pre1_offset` for the first array alone |
+| `benches/` | ngspice decks: ramp, sine, offset, chain, tap, replica, the comparator's own bench, and `pre1_offset` and `rails` for the first array alone |
 | `scripts/` | measurement code (ramp, sine and offset post-processing), the offset budget, netlist generators, the layout picture (`layout_png.py`) |
 | `crossings/` | `crossings.toml`, the configuration of `make crossings` |
 | `tests/` | pytest tests of the scripts; inputs in `tests/cases`, planted faults in `tests/faults` |

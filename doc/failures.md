@@ -277,3 +277,20 @@ first try of the new order.
 
 The same common charge had cost the sine bench too. Before the new order it read a loss of
 2.61 dB at tt and 3.87 dB at ss_hot (commit 098074f, extracted), and after it 2.08 dB and 2.63 dB.
+
+## The first array's supply bands, extracted with resistance
+
+The array was extracted with capacitance only, so its supply bands had only been checked by
+sheet-resistance arithmetic. A scratch extraction with resistance (Magic's extresist on the GDS of
+commit 5cecadb) and an operating point at tt, with no mismatch and the bands fed where they were
+labelled, at the left end, read 18 mV of VDD1 drop and 18 mV of VSS rise at the far slices.
+The rise under the tails cut their gate drive, and path 32's output common mode rose by 78 mV
+from the lost current (path 63's by 193 mV). Cause: 8.75 um of metal4 for VSS and 4 um of metal2
+to metal4 for VDD1 carried the whole 8 mA for 862 um, fed from one end. Fix: both bands also run
+on metal5 with via4 along each slice, and both are labelled on metal5 at the array's centre.
+With labels on metal5 at both ends and `joined`, the resistance extraction of `signoff` gave an
+output common mode that fell steadily from left to right (28.7 mV of spread, a working tree on
+top of commit 5cecadb), as if fed from one label; we did not find out how it treats the
+second piece, and label the centre instead. The spread is then 5.1 mV at tt, symmetric about the
+centre (`signoff sim signoff/pre1_rails.toml rails --corner tt`, commit c600e6c).
+
