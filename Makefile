@@ -50,7 +50,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING
 crossings: $(CROSSING_RUNS)
 	@cat $(CROSSING_RUNS)
 
-build/crossings/%.txt: netlists layout
+build/crossings/%.txt: | netlists layout
 	@mkdir -p $(@D)
 	@bench=$$(echo $* | cut -d- -f1); corner=$$(echo $* | cut -d- -f2-); \
 	  echo "== $$bench at $$corner" > $@.tmp; \

@@ -193,7 +193,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 | `make layout` | draws the first preamplifier array with Magic into `build/layout/nesaf_pre1_array.gds` |
 | `make test` | builds the netlists and the layout, runs the pytest tests of `scripts/`, then `signoff run` on every configuration in `signoff/` |
 | `make pictures` | draws the layout pictures in `doc/` from the GDS |
-| `make -j4 crossings` | each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, one make target a run (about 50 minutes at four at a time) |
+| `make -j4 crossings` | each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, one make target a run (68 runs, about an hour at four at a time) |
 | `.ci/run` | installs what the tests use, runs `make test` and prints `signoff/pending` |
 
 `signoff/nesaf.limits.toml` is the locked specification and is never edited here.

@@ -5,7 +5,8 @@ ones. The specification's ranges also allow the other pairings, the skewed n/p p
 fast corner at low supply, and these are where the bias loops and the first stage's headroom are
 weakest. We run each block's shortest bench there once, outside CI, with `make crossings`. It runs
 `signoff sim crossings/crossings.toml BENCH --corner CORNER` for the replica, chain, tap and comp
-benches, one run at a time, and keeps each run's output in `build/crossings/`.
+benches, one make target a run (`make -j4 crossings` runs four at a time), and keeps each run's
+output in `build/crossings/`.
 
 `crossings/crossings.toml` includes `signoff/nesaf.toml`, so the benches, cells and rows are the
 project's own, and adds the corners below. Corners of an included file and of the including one
@@ -227,3 +228,81 @@ resistors (34.6 mV at full scale, against 47.3 mV with 8 kohm loads) and the ban
 85 C with high resistors (260 MHz against the row's 250 MHz). The V/R amplifier's own tail device
 is in triode at sf, -40 C (seen in the operating point at 8 kohm), and its loop gain is lowest
 there (37.9 dB with low resistors), so that is the first place to look if the loop is changed.
+
+## The whole set on the final design
+
+Every crossing run, repeated with `make -j6 crossings` on commit 12d4140: the first array drawn
+with its supply bands on metal5 and extracted (capacitance), 7 kohm loads, the other blocks
+schematic. The replica and comp benches do not use the array. Margins are in mV, as the chain
+bench prints them (tail 1 and input 1 of the first stage, input 2, tail 2 and load 2 of the
+second stage, at the balanced slices, and the first stage at full scale).
+
+| Corner | V/R PM (deg) | common-mode PM (deg) | V/R loop gain (dB) | common-mode loop gain (dB) | start-up (ns) |
+|---|---|---|---|---|---|
+| ss_cold_rlow_17 | 96.9 | 74.6 | 49.0 | 32.0 | 1688 |
+| ss_hot_rlow_17 | 95.2 | 79.6 | 50.0 | 31.4 | 1625 |
+| ff_cold_rhigh_17 | 99.3 | 71.0 | 52.4 | 39.0 | 1678 |
+| ff_hot_rhigh_17 | 103.5 | 77.2 | 52.1 | 34.2 | 1629 |
+| ff_cold_rlow_17 | 98.6 | 74.0 | 49.1 | 36.8 | 1522 |
+| ff_hot_rlow_17 | 97.6 | 80.0 | 49.7 | 32.1 | 1490 |
+| ff_cold_rhigh_19 | 98.5 | 70.2 | 57.6 | 39.6 | 1664 |
+| ff_hot_rhigh_19 | 103.8 | 76.6 | 55.5 | 34.8 | 1613 |
+| ff_cold_rlow_19 | 99.1 | 73.2 | 56.0 | 37.5 | 1509 |
+| sf_cold_rhigh_17 | 100.6 | 72.1 | 45.4 | 34.4 | 1698 |
+| sf_hot_rhigh_17 | 101.9 | 77.2 | 49.4 | 33.7 | 1651 |
+| sf_cold_rlow_17 | 96.6 | 75.9 | 37.9 | 29.8 | 1539 |
+| sf_hot_rlow_17 | 96.1 | 80.3 | 45.3 | 30.5 | 1506 |
+| fs_cold_rhigh_17 | 102.5 | 69.8 | 55.6 | 40.1 | 1856 |
+| fs_hot_rhigh_17 | 102.0 | 76.3 | 54.2 | 35.5 | 1759 |
+| fs_cold_rlow_17 | 97.8 | 73.1 | 53.3 | 37.7 | 1671 |
+| fs_hot_rlow_17 | 95.9 | 79.4 | 52.2 | 33.1 | 1602 |
+
+| Corner | gain | bandwidth (MHz) | A1 | A2 | tail 1 | input 1 | input 2 | tail 2 | load 2 | tail 1, full scale | input 1, full scale |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_rlow_17 | 27.7 | 387 | 3.50 | 7.91 | 45.6 | 637 | 745 | 183 | 137 | 42.2 | 164 |
+| ss_hot_rlow_17 | 17.5 | 362 | 2.83 | 6.17 | 56.7 | 551 | 635 | 176 | 68 | 53.6 | 101 |
+| ff_cold_rhigh_17 | 31.9 | 288 | 3.55 | 8.99 | 110.4 | 597 | 693 | 268 | 206 | 107.1 | 143 |
+| ff_hot_rhigh_17 | 20.5 | 266 | 2.91 | 7.06 | 133.8 | 512 | 587 | 275 | 157 | 130.8 | 78 |
+| ff_cold_rlow_17 | 27.0 | 396 | 3.35 | 8.04 | 90.8 | 607 | 699 | 240 | 170 | 87.2 | 156 |
+| ff_hot_rlow_17 | 17.5 | 369 | 2.77 | 6.33 | 106.8 | 521 | 593 | 235 | 116 | 103.6 | 88 |
+| ff_cold_rhigh_19 | 32.9 | 289 | 3.58 | 9.20 | 114.4 | 793 | 711 | 437 | 210 | 111.1 | 339 |
+| ff_hot_rhigh_19 | 21.1 | 266 | 2.93 | 7.20 | 137.8 | 709 | 607 | 444 | 155 | 134.8 | 275 |
+| ff_cold_rlow_19 | 27.8 | 397 | 3.38 | 8.23 | 94.7 | 803 | 718 | 409 | 171 | 91.1 | 351 |
+| sf_cold_rhigh_17 | 32.5 | 289 | 3.66 | 8.88 | 117.8 | 579 | 686 | 273 | 240 | 114.5 | 120 |
+| sf_hot_rhigh_17 | 20.7 | 267 | 2.97 | 6.98 | 139.8 | 496 | 579 | 280 | 188 | 136.9 | 57 |
+| sf_cold_rlow_17 | 27.3 | 398 | 3.43 | 7.95 | 97.9 | 590 | 692 | 245 | 204 | 94.3 | 134 |
+| sf_hot_rlow_17 | 17.6 | 371 | 2.81 | 6.25 | 112.3 | 505 | 585 | 239 | 148 | 109.1 | 66 |
+| fs_cold_rhigh_17 | 32.9 | 281 | 3.66 | 8.99 | 57.4 | 641 | 750 | 205 | 126 | 54.2 | 170 |
+| fs_hot_rhigh_17 | 20.8 | 260 | 2.96 | 7.02 | 78.4 | 557 | 641 | 212 | 65 | 75.5 | 111 |
+| fs_cold_rlow_17 | 27.2 | 387 | 3.42 | 7.94 | 38.0 | 654 | 752 | 178 | 90 | 34.6 | 185 |
+| fs_hot_rlow_17 | 17.4 | 360 | 2.80 | 6.21 | 51.3 | 568 | 644 | 172 | 23 | 48.2 | 121 |
+
+| Corner | wrong decisions | latest TH (ns) | earliest TH (ns) | clock skew (ps) | energy (fJ) | tap error (mV) |
+|---|---|---|---|---|---|---|
+| ss_cold_rlow_17 | 0 | 0.897 | 0.473 | 19 | 143 | 0.198 |
+| ss_hot_rlow_17 | 0 | 0.784 | 0.462 | 11 | 160 | 0.205 |
+| ff_cold_rhigh_17 | 0 | 0.530 | 0.321 | 20 | 142 | 0.212 |
+| ff_hot_rhigh_17 | 0 | 0.501 | 0.318 | 11 | 160 | 0.176 |
+| ff_cold_rlow_17 | 0 | 0.530 | 0.321 | 20 | 142 | 0.204 |
+| ff_hot_rlow_17 | 0 | 0.501 | 0.318 | 11 | 160 | 0.172 |
+| ff_cold_rhigh_19 | 0 | 0.405 | 0.267 | 17 | 182 | 0.290 |
+| ff_hot_rhigh_19 | 0 | 0.418 | 0.273 | 10 | 203 | 0.256 |
+| ff_cold_rlow_19 | 0 | 0.405 | 0.267 | 17 | 182 | 0.291 |
+| sf_cold_rhigh_17 | 0 | 0.704 | 0.416 | 24 | 133 | 0.223 |
+| sf_hot_rhigh_17 | 0 | 0.583 | 0.382 | 15 | 149 | 0.208 |
+| sf_cold_rlow_17 | 0 | 0.704 | 0.416 | 24 | 133 | 0.217 |
+| sf_hot_rlow_17 | 0 | 0.583 | 0.382 | 15 | 149 | 0.207 |
+| fs_cold_rhigh_17 | 0 | 0.691 | 0.368 | 11 | 152 | 0.197 |
+| fs_hot_rhigh_17 | 0 | 0.669 | 0.383 | 6 | 172 | 0.192 |
+| fs_cold_rlow_17 | 0 | 0.691 | 0.368 | 11 | 152 | 0.184 |
+| fs_hot_rlow_17 | 0 | 0.669 | 0.383 | 6 | 172 | 0.196 |
+
+Every row holds at every crossing corner except comp_energy, a budget at typical only: the
+comparator takes 182 fJ at ff, 1.9 V, -40 C and 203 fJ at ff, 1.9 V, 85 C with high resistors,
+against 180 fJ (171 fJ at typical in CI). The smallest
+margins are the second-stage loads at fs, 85 C with low resistors (23 mV), the first-stage tails
+at fs, -40 C with low resistors (34.6 mV at full scale), and the chain's bandwidth at fs, 85 C with
+high resistors (260 MHz against the row's 250 MHz). The smallest loop figures are the
+common-mode loop's 69.8 deg at fs, -40 C with high resistors, and the V/R loop's 37.9 dB of gain
+at sf, -40 C with low resistors.
+
