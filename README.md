@@ -56,7 +56,7 @@ cycle. The comparators reset while CLK is low and decide on its rising edge.
 ## Results
 
 Every figure below comes from the whole CI run (`.ci/run` in a fresh clone with an empty HOME) of
-commit 19f3147, which ended SIGNOFF OPEN on `signoff/nesaf.toml` with only the model, the
+commit 9d3d2c8, which ended SIGNOFF OPEN on `signoff/nesaf.toml` with only the model, the
 encoder and the flow open. The first preamplifier array is extracted from its layout, and every
 other block is its schematic with junction areas and estimated wire loads. The model and the
 encoder are not built.
@@ -66,10 +66,10 @@ encoder are not built.
 | missing codes, bubbles, falls on the 128-cycle ramp | 0 each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | latest TH change after CK (ns) | at most 1.5 | 0.44 | 0.64 | 0.76 | 0.37 |
 | earliest TH change after CK (ns) | at least 0.2 | 0.34 | 0.46 | 0.47 | 0.28 |
-| offset sigma, 30 samples (mV) | at most 4 | 2.71 | 2.80 | 2.52 | 2.94 |
+| offset sigma, 30 samples (mV) | at most 4 | 2.72 | 2.79 | 2.52 | 2.92 |
 | first stage part, sigma1 (mV) | 3.46 (stretch) | 1.92 | 1.91 | 1.91 | 1.92 |
 | second stage part, sigma2 / A1 (mV) | 1.73 (stretch) | 1.48 | 1.57 | 1.26 | 1.69 |
-| comparator part, sigma_c / (A1 A2) (mV) | 1.0 (stretch) | 0.52 | 0.56 | 0.37 | 0.65 |
+| comparator part, sigma_c / (A1 A2) (mV) | 1.0 (stretch) | 0.52 | 0.56 | 0.37 | 0.68 |
 | chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 23.8 | 21.0 | 33.6 | 18.0 |
 | chain bandwidth (MHz) | at least 250 | 318 | 261 | 281 | 370 |
 | headroom of the first-stage tails, balanced and full scale (mV) | above 0 | 91, 88 | 84, 81 | 65, 62 | 111, 107 |
@@ -102,26 +102,27 @@ The comparator takes 171 fJ a decision at tt. Every row not met, and every part 
 
 ### Run times
 
-Each bench's time for one run in the CI run of commit 19f3147, which ran eight simulations at
-once on 8 cores. CI runs every bench at the four locked corners, the offset with 30 samples at
-each (120 runs), and the sine at tt and ss_hot.
+Each bench's time for one run in the CI run of commit 9d3d2c8, which ran eight simulations at
+once on 8 cores, read from the times of each run's deck and log. CI runs every bench at the four
+locked corners, the offset with 30 samples at each (120 runs), and the sine at tt and ss_hot.
 
 | Bench | Minutes a run | CPU minutes in CI |
 |---|---|---|
-| ramp | 27.3 to 28.9 | 113 |
-| offset, one sample | 2.1 to 3.5 | 347 |
-| sine | 14.8 to 15.5 | 30 |
-| tap | 4.1 to 4.5 | 17 |
-| chain | 2.9 to 3.3 | 12 |
-| comp | 2.3 to 2.7 | 10 |
-| replica | 1.2 to 1.3 | 5 |
+| ramp | 33.7 to 35.8 | 139 |
+| offset, one sample | 1.3 to 2.3 | 205 |
+| sine | 19.3 to 20.1 | 39 |
+| tap | 5.0 to 5.2 | 20 |
+| comp | 3.8 to 4.2 | 16 |
+| chain | 3.0 to 3.5 | 13 |
+| replica | 1.5 to 1.8 | 7 |
 
-`signoff run signoff/nesaf.toml` took 78 minutes for its rows and 3.4 minutes for the circuit
-fault, which reruns chain_gain at every corner. The sine ran last, alone, for its last 15 minutes,
-so the benches are now listed longest first. `signoff run signoff/pre1_array.toml` then took
-DRC, LVS and extraction in about a minute and its 120 first-array samples in about 0.5 minutes
-each. The whole CI run took 87 minutes, over the 75 minutes that we aim for. With the benches
-reordered we expect about 12 minutes less, which has not been measured yet.
+The offset bench now takes one decision a transient on a +-3 mV bracket, which halved its time
+(347 CPU minutes in the CI run of commit 19f3147). `signoff run signoff/nesaf.toml` took 68.6
+minutes for its rows and 5.4 minutes for the circuit fault, which reruns chain_gain at every
+corner. signoff starts the runs in the order of the rows, the locked ones first, not in the
+order of the benches, so the sine's two runs, whose rows are the project's last, started only
+after all 120 offset samples, 48 minutes in, and ran alone for their last minutes. `signoff run signoff/pre1_array.toml` then took 7 minutes (DRC, LVS and extraction, 120 first-array samples, the layout fault) and `signoff run signoff/pre1_rails.toml` 6 minutes (extraction with resistance and the rails bench at four corners).
+The whole CI run took 83.7 minutes, over the 75 minutes that we aim for.
 
 ## First array layout
 
@@ -149,14 +150,14 @@ extracted array carry the same mismatch draws.
 ![One slice: tails, input rows, averaging and load strips](doc/pre1_slice.png)
 
 `signoff/pre1_array.toml` (kind analog) judges the drawn array on its own. Figures from the
-extracted layout in the CI run of commit 19f3147, which ended SIGNOFF PASS on this configuration:
+extracted layout in the CI run of commit 9d3d2c8, which ended SIGNOFF PASS on this configuration:
 
 | Check | Result |
 |---|---|
 | DRC, the PDK's KLayout deck and Magic's full rules | no violation |
 | LVS | 1138 devices and 202 ports match |
 | area (um²) | 104,396 |
-| wiring of the whole array (fF) | 8872 |
+| wiring of the whole array (fF) | 8960 |
 | first-stage offset sigma1 of path 32, 30 samples (mV), at most 3.46 | 3.10 (tt), 3.07 (ss_hot), 3.10 (ss_cold), 3.10 (ff_hot) |
 | layout fault (one tail finger on the wrong pair) | caught by LVS |
 
@@ -172,7 +173,9 @@ paired, because ngspice hands out the mismatch draws in netlist order, which ext
 the `rails` bench, an operating point of the array with the ladder and the bias cell at
 mid-scale. Each path's output common mode is VDD1 at its slice less its load's drop, which follows
 the tail current, and the tails lose about 1 % of their current for each millivolt that VSS rises
-under them. Row rails_cm_spread holds the spread of the 63 output common modes to 10 mV. Fed
+under them. Row rails_cm_spread holds the spread of the 63 output common modes to 10 mV; the CI run of commit
+9d3d2c8 (SIGNOFF PASS on this configuration) read 5.09 mV at tt, 3.77 at ss_hot, 5.85 at ss_cold
+and 4.77 at ff_hot. Fed
 from one end and without metal5, the bands had moved path 32's common mode by 78 mV (see
 `doc/failures.md`).
 
