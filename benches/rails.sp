@@ -1,4 +1,4 @@
-* nesaf rails: the first array on its extracted supply bands, fed at both ends
+* nesaf rails: the first array on its supply bands extracted with resistance, fed at their centre
 .param vcm=1.2 vdset=0
 
 * the ladder and the bias cell are schematics; signoff supplies the array
