@@ -64,16 +64,23 @@ xcomp vddd 0 q32p q32n ck ckb th nesaf_comp
 xflop clkn th 0 0 vddd vddd q sky130_fd_sc_hd__dfxtp_1
 vclkn clkn 0 0
 
-* the output latch starts from TH low, not from its metastable point
-.nodeset v(xcomp.q)=0 v(xcomp.qb)=1.7
+* The output latch starts from TH low. A nodeset did not hold it: the operating point left it
+* metastable, and the time step then decided when and how it fell.
+.ic v(xcomp.q)=0 v(xcomp.qb)={vddd}
+
+* The comparator decides on millivolts between nodes that swing 1.8 V, and a mismatched path turns
+* common-mode step errors into differential ones. At the default reltol of 1e-3 the decisions near
+* threshold changed with the maximum step (a 0.15 mV spread at tt). At 1e-4 the threshold is
+* within 0.05 mV of a 5 ps, 1e-5 run, half a bisection step.
+.options reltol=1e-4
 
 .control
 save o32p o32n q32p q32n th vddd
 
 * DC zero crossings of the first and second stage on path 32
-* 4 mV steps, because every DC point of the extracted array takes gmin steps (about a second
-* each); on tt sample 1 the crossings moved by under 0.001 mV against 2 mV steps
-dc vd -24m 24m 4m
+* 8 mV steps, because every DC point of the extracted array takes gmin steps (about two seconds
+* each); on tt sample 1 the crossings moved by under 0.01 mV against 4 mV steps
+dc vd -24m 24m 8m
 let first = v(o32p) - v(o32n)
 let second = v(q32p) - v(q32n)
 meas dc off1 when first=0
@@ -88,7 +95,9 @@ print off1_mv off2_mv
 * One decision a transient: on tt sample 1, deciding at the second edge of a 16.2 ns run, as
 * before, gave the same nine decisions in 1.7 times the time. The bisection's state lives in
 * variables, because each transient makes a new current plot. Moving the input by alter without
-* a reset ran slower in side-by-side runs, so each step resets.
+* a reset ran slower in side-by-side runs, so each step resets. The circuit is static except
+* around the edge, so the step may grow to 200 ps. Against 20 ps steps, four samples at tt gave
+* the same thresholds and four at ss_cold two the same and two one step lower.
 set off12 = "$&off12"
 let low = off12 - 3m
 let high = off12 + 3m
@@ -107,7 +116,7 @@ foreach step 0 1 2 3 4 5 6 7
   end
   alterparam vdset = $vin
   reset
-  tran 20p 5.1n
+  tran 20p 5.1n 0 200p
   meas tran vth find v(th) at=4.9n
   meas tran vsupply find v(vddd) at=4.9n
   let decision = vth gt vsupply / 2

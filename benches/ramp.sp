@@ -51,8 +51,10 @@ save xcore.ck v(vdd1) v(vdd2) v(vddd) v(vrt_s) v(vrb_s) v(ib_s)
 + th41 th42 th43 th44 th45 th46 th47 th48 th49 th50 th51 th52 th53 th54 th55 th56 th57 th58 th59
 + th60 th61 th62 th63
 
-* 50 ps bounds the step between clock edges; the edges themselves take smaller steps
-tran 20p 1045n 0 50p
+* 100 ps bounds the step between clock edges, where the edges take their own smaller steps.
+* Against 50 ps at tt the 128 codes were the same, the TH window moved by 13 ps at most and
+* the run took 23.5 minutes instead of 35.
+tran 20p 1045n 0 100p
 
 let ck = v(xcore.ck)
 let k = 1

@@ -49,8 +49,9 @@ save xcore.ck vinp vinn th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 
 + th37 th38 th39 th40 th41 th42 th43 th44 th45 th46 th47 th48 th49 th50 th51 th52 th53 th54 th55
 + th56 th57 th58 th59 th60 th61 th62 th63
 
-* same step bound as the ramp: the sine moves at most 0.19 V a nanosecond
-tran 20p 525n 0 50p
+* The sine moves at most 0.19 V a nanosecond, and only the codes are read. Bounds of 50, 100
+* and 200 ps gave the same 64 codes at tt, in 19.2, 13.6 and 11.1 minutes.
+tran 20p 525n 0 200p
 
 let ck = v(xcore.ck)
 let vin = v(vinp) - v(vinn)

@@ -118,11 +118,13 @@ Later cases
      - serious
      - Every bench solves with KLU. The chain bench loads each second stage with the input stage
        of a comparator in reset, so no DC point carries the output latches (7 to 8 minutes a
-       corner became under 4). The offset bench sweeps in 4 mV steps, brackets the comparator's
+       corner became under 4). The offset bench sweeps in 8 mV steps, brackets the comparator's
        bisection at the second stage's own crossing +-3 mV and takes one decision a transient,
-       from the operating point to 5.1 ns (7.0 against 14.9 CPU minutes for four samples at tt,
-       the same thresholds to one 0.094 mV step). The first array's own offset sweeps in 10 mV
-       steps. The circuit fault is aimed at chain_gain and the layout fault at LVS.
+       from the operating point to 5.1 ns with steps of up to 200 ps, about one minute a sample.
+       The ramp bounds its step at 100 ps (23.5 instead of 35 minutes at tt, the same codes) and
+       the sine at 200 ps (11.1 instead of 19.2 minutes, the same codes). The first array's own
+       offset sweeps in 10 mV steps. The circuit fault is aimed at chain_gain and the layout
+       fault at LVS.
      - Bench times in the CI log, listed in the README.
    * - R15. Each extracted finger has its own mismatch draw, and narrow fingers raise the PDK's
        factor, so a split input pair has more offset than the budget took.
@@ -171,3 +173,12 @@ Later cases
        5.1 mV at tt (``signoff sim signoff/pre1_rails.toml rails --corner tt``, commit c600e6c).
      - Row rails_cm_spread in ``signoff/pre1_rails.toml``, on the array extracted with
        resistance at every corner.
+   * - The offset bench's decisions followed the time step. Its nodeset left the comparator's
+       output latch metastable after gmin stepping, and at the default reltol the mismatched
+       path turned common-mode step errors into differential ones, so a 200 ps bound moved the
+       threshold of tt sample 1 by 0.19 mV against 20 ps.
+     - serious
+     - The latch is held by ``.ic`` on Q and QB, and the bench runs at reltol 1e-4. The
+       threshold is then the same for 5 ps to 200 ps steps at tt and within 0.05 mV of a 5 ps,
+       1e-5 run at ss_cold (scratch decks from ``signoff sim``, sample 1).
+     - ``offset`` at every corner, rows offset_sigma and its parts.

@@ -294,3 +294,23 @@ top of commit 5cecadb), as if fed from one label; we did not find out how it tre
 second piece, and label the centre instead. The spread is then 5.1 mV at tt, symmetric about the
 centre (`signoff sim signoff/pre1_rails.toml rails --corner tt`, commit c600e6c).
 
+
+## Offset bench decisions that followed the time step
+
+Cutting the offset bench's time, a larger maximum step (200 ps instead of 20 ps) moved the
+comparator's threshold on tt sample 1 by 0.19 mV, twice the bisection's resolution. Two causes
+were found. First, the output latch was not where the bench put it: the nodeset on Q and QB did
+not survive the operating point's gmin stepping, which left the latch at its metastable point
+(Q 0.89 V, QB 0.86 V, TH 1.02 V). The latch then fell one way or the other before or during the
+decision, as the step happened to let it, and a latch falling during the decision disturbed
+it. Second, with that fixed by an `.ic` on Q and QB, a scan of 12 inputs around the
+threshold still gave decisions that were not monotonic at 200 ps, and a threshold 0.06 mV apart
+between 20 ps and 5 ps steps. The comparator decides on millivolts between nodes that swing
+1.8 V, and the mismatched path turns the common-mode error that the default reltol of 1e-3
+allows into a differential one. At reltol 1e-4 the threshold was the same for steps of 5 to
+200 ps and for gear at tt, and within 0.05 mV of a 5 ps, 1e-5 run at ss_cold (scratch decks
+from the runs of `signoff sim signoff/nesaf.toml offset`, sample 1 at tt and ss_cold). With the
+latch held and reltol 1e-4, the threshold with TH low before the edge and with TH high differ
+by 0.001 mV (-0.248 mV and -0.247 mV, tt sample 1), so the latch's state does not matter once
+it is defined. The bench now holds the latch with `.ic`, runs at reltol 1e-4 and lets
+the step grow to 200 ps, and one sample takes about one minute instead of 1.5 to 2.3.
