@@ -237,11 +237,12 @@ set vcm2_low = 1e9
 set vcm2_high = -1e9
 
 foreach path 1 32 63
-  * the path's threshold: the second stage's zero crossing within 16 mV of nominal
+  * The path's threshold, the second stage's zero crossing within 16 mV of nominal. Every DC
+  * point takes gmin steps; at ss_hot 4 mV steps gave every figure of 2 mV steps to five digits.
   let nominal = ($path - 32) * 15.625m
   let lo = nominal - 16m
   let hi = nominal + 16m
-  dc vdiff $&lo $&hi 2m
+  dc vdiff $&lo $&hi 4m
   meas dc cross when v(Q{$path}P)=v(Q{$path}N)
   set t{$path}_mv = "$&cross"
   let threshold = cross
