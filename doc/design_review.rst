@@ -122,9 +122,10 @@ Later cases
        bisection at the second stage's own crossing +-3 mV and takes one decision a transient,
        from the operating point to 5.1 ns with steps of up to 200 ps, about one minute a sample.
        The ramp bounds its step at 100 ps (23.5 instead of 35 minutes at tt, the same codes) and
-       the sine at 200 ps (11.1 instead of 19.2 minutes, the same codes). The first array's own
-       offset sweeps in 10 mV steps. The circuit fault is aimed at chain_gain and the layout
-       fault at LVS.
+       the sine at 200 ps with reltol 3e-4 (13.7 minutes at ss_hot). The sine's rows come first
+       among the project's rows, because signoff starts runs in row order. The chain finds its
+       thresholds in 4 mV steps and the first array's own offset sweeps in 10 mV steps. The
+       circuit fault is aimed at chain_gain and the layout fault at LVS.
      - Bench times in the CI log, listed in the README.
    * - R15. Each extracted finger has its own mismatch draw, and narrow fingers raise the PDK's
        factor, so a split input pair has more offset than the budget took.
@@ -182,3 +183,10 @@ Later cases
        threshold is then the same for 5 ps to 200 ps steps at tt and within 0.05 mV of a 5 ps,
        1e-5 run at ss_cold (scratch decks from ``signoff sim``, sample 1).
      - ``offset`` at every corner, rows offset_sigma and its parts.
+   * - The sine bench's codes followed the step bound as well. At the default reltol, two to four
+       of the 64 codes at ss_hot changed by one between bounds of 50, 100 and 200 ps, and the loss
+       read 2.14 to 2.63 dB.
+     - serious
+     - The sine runs at reltol 3e-4, where 200 ps gave the same codes as 50 and 200 ps at 1e-4
+       (loss 2.85 dB at ss_hot, ``signoff sim``).
+     - ``sine`` at tt and ss_hot, row sine_loss.

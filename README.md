@@ -56,7 +56,7 @@ cycle. The comparators reset while CLK is low and decide on its rising edge.
 ## Results
 
 Every figure below comes from the whole CI run (`.ci/run` in a fresh clone with an empty HOME) of
-commit 9d3d2c8, which ended SIGNOFF OPEN on `signoff/nesaf.toml` with only the model, the
+commit 8706124, which ended SIGNOFF OPEN on `signoff/nesaf.toml` with only the model, the
 encoder and the flow open. The first preamplifier array is extracted from its layout, and every
 other block is its schematic with junction areas and estimated wire loads. The model and the
 encoder are not built.
@@ -64,12 +64,12 @@ encoder are not built.
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | missing codes, bubbles, falls on the 128-cycle ramp | 0 each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| latest TH change after CK (ns) | at most 1.5 | 0.44 | 0.64 | 0.76 | 0.37 |
+| latest TH change after CK (ns) | at most 1.5 | 0.45 | 0.64 | 0.68 | 0.67 |
 | earliest TH change after CK (ns) | at least 0.2 | 0.34 | 0.46 | 0.47 | 0.28 |
-| offset sigma, 30 samples (mV) | at most 4 | 2.72 | 2.79 | 2.52 | 2.92 |
+| offset sigma, 30 samples (mV) | at most 4 | 2.71 | 2.80 | 2.52 | 2.92 |
 | first stage part, sigma1 (mV) | 3.46 (stretch) | 1.92 | 1.91 | 1.91 | 1.92 |
-| second stage part, sigma2 / A1 (mV) | 1.73 (stretch) | 1.48 | 1.57 | 1.26 | 1.69 |
-| comparator part, sigma_c / (A1 A2) (mV) | 1.0 (stretch) | 0.52 | 0.56 | 0.37 | 0.68 |
+| second stage part, sigma2 / A1 (mV) | 1.73 (stretch) | 1.48 | 1.57 | 1.27 | 1.69 |
+| comparator part, sigma_c / (A1 A2) (mV) | 1.0 (stretch) | 0.52 | 0.58 | 0.38 | 0.67 |
 | chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 23.8 | 21.0 | 33.6 | 18.0 |
 | chain bandwidth (MHz) | at least 250 | 318 | 261 | 281 | 370 |
 | headroom of the first-stage tails, balanced and full scale (mV) | above 0 | 91, 88 | 84, 81 | 65, 62 | 111, 107 |
@@ -81,18 +81,22 @@ encoder are not built.
 | bias loops' phase margin, worse of the two (deg) | at least 60 | 75.1 | 76.3 | 70.9 | 79.3 |
 | bias loops' start-up after a supply ramp (ns) | at most 3000 | 1636 | 1790 | 1877 | 1475 |
 | comparator decisions at 0.5 to 100 mV overdrive | 0 wrong | 0 | 0 | 0 | 0 |
-| 60.5 MHz sine, loss against an ideal quantiser (dB) | at most 3 | 2.08 | 2.63 |  |  |
-| 60.5 MHz sine, SNDR (dB) | at least 33 (stretch) | 36.9 | 34.7 |  |  |
-| 60.5 MHz sine, SFDR (dB) | at least 45 (stretch) | 42.6 | 39.8 |  |  |
+| 60.5 MHz sine, loss against an ideal quantiser (dB) | at most 3 | 2.17 | 2.85 |  |  |
+| 60.5 MHz sine, SNDR (dB) | at least 33 (stretch) | 36.9 | 34.4 |  |  |
+| 60.5 MHz sine, SFDR (dB) | at least 45 (stretch) | 42.6 | 39.3 |  |  |
 
-The offset parts and the sine's SNDR and SFDR are stretch rows that gate nothing. Power at tt over
-the ramp is 28.0 mW in all (row: at most 50 mW):
+The offset parts and the sine's SNDR and SFDR are stretch rows that gate nothing. The latest TH
+change at ff_hot is one decision, comparator 18 at sample 36, where the ramp sample fell close to
+its threshold; the next latest at ff_hot is 0.34 ns, and a run with a 50 ps step bound
+(`signoff sim`, same codes) read 0.37 ns. The sine's figures at ss_hot are lower than in earlier
+runs because the bench now runs at reltol 3e-4, where its codes no longer depend on the step
+(see `doc/failures.md`). Power at tt over the ramp is 28.1 mW in all (row: at most 50 mW):
 
 | Block | Budget | tt |
 |---|---|---|
 | first array, VDD1 | 16 mW | 16.6 mW (over) |
 | second stage, replica and bias, VDD2 | 6 mW | 9.97 mW (over) |
-| comparators and clock, VDDD | 2 mW | 1.25 mW |
+| comparators and clock, VDDD | 2 mW | 1.26 mW |
 | ladder, from VRT and VRB | 1 mW | 0.042 mW |
 
 The first array and the second stage both draw their current from the V/R loop, whose current
@@ -102,27 +106,32 @@ The comparator takes 171 fJ a decision at tt. Every row not met, and every part 
 
 ### Run times
 
-Each bench's time for one run in the CI run of commit 9d3d2c8, which ran eight simulations at
+Each bench's time for one run in the CI run of commit 8706124, which ran eight simulations at
 once on 8 cores, read from the times of each run's deck and log. CI runs every bench at the four
 locked corners, the offset with 30 samples at each (120 runs), and the sine at tt and ss_hot.
 
 | Bench | Minutes a run | CPU minutes in CI |
 |---|---|---|
-| ramp | 33.7 to 35.8 | 139 |
-| offset, one sample | 1.3 to 2.3 | 205 |
-| sine | 19.3 to 20.1 | 39 |
-| tap | 5.0 to 5.2 | 20 |
-| comp | 3.8 to 4.2 | 16 |
-| chain | 3.0 to 3.5 | 13 |
-| replica | 1.5 to 1.8 | 7 |
+| ramp | 22.6 to 24.1 | 94 |
+| offset, one sample | 0.8 to 1.7 | 134 |
+| sine | 15.0 to 15.9 | 31 |
+| tap | 5.0 to 5.3 | 21 |
+| comp | 3.6 to 3.9 | 15 |
+| chain | 2.0 to 2.4 | 9 |
+| replica | 1.6 to 1.7 | 6 |
 
-The offset bench now takes one decision a transient on a +-3 mV bracket, which halved its time
-(347 CPU minutes in the CI run of commit 19f3147). `signoff run signoff/nesaf.toml` took 68.6
-minutes for its rows and 5.4 minutes for the circuit fault, which reruns chain_gain at every
-corner. signoff starts the runs in the order of the rows, the locked ones first, not in the
-order of the benches, so the sine's two runs, whose rows are the project's last, started only
-after all 120 offset samples, 48 minutes in, and ran alone for their last minutes. `signoff run signoff/pre1_array.toml` then took 7 minutes (DRC, LVS and extraction, 120 first-array samples, the layout fault) and `signoff run signoff/pre1_rails.toml` 6 minutes (extraction with resistance and the rails bench at four corners).
-The whole CI run took 83.7 minutes, over the 75 minutes that we aim for.
+The CI run of commit 9d3d2c8 had taken 439 CPU minutes for the same rows (ramp 139, offset 205, sine
+39). The offset bench now sweeps in 8 mV steps and lets its transients take steps of up to 200 ps at
+reltol 1e-4, the ramp's step bound went from 50 to 100 ps, the sine's to 200 ps at reltol 3e-4, and
+the chain finds its thresholds in 4 mV steps. Each deck gives the comparison runs beside the change.
+signoff starts the runs in the order of the rows, the locked ones first, so the sine's rows are the
+first of the project's own. `signoff run signoff/nesaf.toml` took 48.1 minutes for its rows, the
+sine's two runs ending last, and 3.0 minutes for the circuit fault, which reruns chain_gain at every
+corner. `signoff run signoff/pre1_array.toml` then took 6.4 minutes (DRC, LVS and extraction, 120
+first-array samples, the layout fault) and `signoff run signoff/pre1_rails.toml` 4.9 (extraction
+with resistance and the rails bench at four corners). The whole CI run took 58.7 minutes, within the
+75 minutes that we allow. The run of commit 585aefd, with the sine still at the default reltol and
+the chain's 2 mV steps, took 56.8 minutes.
 
 ## First array layout
 
@@ -150,7 +159,7 @@ extracted array carry the same mismatch draws.
 ![One slice: tails, input rows, averaging and load strips](doc/pre1_slice.png)
 
 `signoff/pre1_array.toml` (kind analog) judges the drawn array on its own. Figures from the
-extracted layout in the CI run of commit 9d3d2c8, which ended SIGNOFF PASS on this configuration:
+extracted layout in the CI run of commit 8706124, which ended SIGNOFF PASS on this configuration:
 
 | Check | Result |
 |---|---|
@@ -174,7 +183,7 @@ the `rails` bench, an operating point of the array with the ladder and the bias 
 mid-scale. Each path's output common mode is VDD1 at its slice less its load's drop, which follows
 the tail current, and the tails lose about 1 % of their current for each millivolt that VSS rises
 under them. Row rails_cm_spread holds the spread of the 63 output common modes to 10 mV; the CI run of commit
-9d3d2c8 (SIGNOFF PASS on this configuration) read 5.09 mV at tt, 3.77 at ss_hot, 5.85 at ss_cold
+8706124 (SIGNOFF PASS on this configuration) read 5.09 mV at tt, 3.77 at ss_hot, 5.85 at ss_cold
 and 4.77 at ff_hot. Fed
 from one end and without metal5, the bands had moved path 32's common mode by 78 mV (see
 `doc/failures.md`).

@@ -314,3 +314,11 @@ latch held and reltol 1e-4, the threshold with TH low before the edge and with T
 by 0.001 mV (-0.248 mV and -0.247 mV, tt sample 1), so the latch's state does not matter once
 it is defined. The bench now holds the latch with `.ic`, runs at reltol 1e-4 and lets
 the step grow to 200 ps, and one sample takes about one minute instead of 1.5 to 2.3.
+
+The sine bench had the same fault. Moving its step bound from 50 to 100 or 200 ps at the default
+reltol changed four or two of its 64 codes at ss_hot by one, and the loss read 2.63 dB at 50 ps
+and 2.14 dB at 100 and 200 ps (`signoff sim signoff/nesaf.toml sine --corner ss_hot`, commit
+585aefd with the bound and reltol edited). At reltol 1e-4 the codes were the same at 50 and
+200 ps, and so they were at 3e-4 with 200 ps, and the loss read 2.85 dB. The bench now runs at
+reltol 3e-4 with a 200 ps bound, about 14 minutes a corner. A run at 1e-4 with 20 ps steps did not
+finish within the bench's 30 minutes.
