@@ -53,7 +53,9 @@ save xcore.ck v(vdd1) v(vdd2) v(vddd) v(vrt_s) v(vrb_s) v(ib_s)
 
 * 100 ps bounds the step between clock edges, where the edges take their own smaller steps.
 * Against 50 ps at tt the 128 codes were the same, the TH window moved by 13 ps at most and
-* the run took 23.5 minutes instead of 35.
+* the run took 23.5 minutes instead of 35. At ff_hot the codes were the same too, but the
+* latest TH change read 0.67 ns against 0.37 ns: one comparator whose sample fell close to its
+* threshold, whose decision time follows the last microvolts.
 tran 20p 1045n 0 100p
 
 let ck = v(xcore.ck)
