@@ -125,7 +125,8 @@ bkickp kickp 0 v = v(inp) - v(inps)
 .meas tran skew_ps param = '1e12 * max(abs(skew_rise), abs(skew_fall))'
 .meas tran ck_rise_ps trig v(ck) val={0.1 * vddd} td=8n rise=1 targ v(ck) val={0.9 * vddd} td=8n rise=1
 .meas tran ckb_fall_ps trig v(ckb) val={0.9 * vddd} td=8n fall=1 targ v(ckb) val={0.1 * vddd} td=8n fall=1
-.meas tran clk_to_ck_ns trig v(clk) val={vh} td=8n rise=1 targ v(ck) val={vh} td=8n rise=1
+.meas tran clk_to_ck trig v(clk) val={vh} td=8n rise=1 targ v(ck) val={vh} td=8n rise=1
+.meas tran clk_to_ck_ns param = '1e9 * clk_to_ck'
 
 * energy a cycle over six cycles
 .meas tran q_dut integ i(vdut) from=9n to=57n
