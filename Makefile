@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout pictures ramp test crossings clean
+.PHONY: all netlists layout pictures ramp model test crossings clean
 
 all: netlists layout ramp
 
@@ -37,9 +37,30 @@ pictures: layout
 ramp: netlists
 	signoff sim signoff/nesaf.toml ramp --corner tt
 
+# the model's ramp and Nyquist sine at typical, in Icarus
+model:
+	python3 scripts/model_look.py --params tests/cases/model_tt.params --build build/model
+
+# A whole-core transient holds 3.3 GB, so the converter's configuration runs at most six at once
+# (19.8 GB). The first array's own configurations run beside it, two runs at a time of about 1 GB
+# each, one configuration after the other; every log is printed once all have ended.
+MAIN_CONFIG := signoff/nesaf.toml
+MAIN_JOBS := 6
+ARRAY_JOBS := 2
+
 test: netlists layout
 	python3 -m pytest -q tests
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@signoff run -j $(MAIN_JOBS) $(MAIN_CONFIG) > build/logs/$(notdir $(MAIN_CONFIG)).log 2>&1 & main=$$!; \
+	  status=0; \
+	  for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+	    signoff run -j $(ARRAY_JOBS) $$config > build/logs/$$(basename $$config).log 2>&1 || status=1; \
+	  done; \
+	  wait $$main || status=1; \
+	  for config in $(MAIN_CONFIG) $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+	    echo "== signoff run $$config"; cat build/logs/$$(basename $$config).log; \
+	  done; \
+	  exit $$status
 
 # Each block's shortest bench at the crossing corners, outside CI; one target a run, so that
 # `make -j4 crossings` runs four at a time

@@ -52,7 +52,7 @@ Findings on the plan
      - moderate
      - The sndr command sweeps the array with its second stages and adds each comparator's own
        offset.
-     - Not built yet (pending: model and sndr).
+     - ``sndr`` at ss_hot with five mismatch samples, through ``scripts/block_runs.py``.
    * - R7. A 2 kohm string drops 13.7 mV in each source.
      - minor
      - 70 units of about 100 ohm (7.1 kohm), MIM decoupling at the ends and the centre.
@@ -190,3 +190,49 @@ Later cases
      - The sine runs at reltol 3e-4, where 200 ps gave the same codes as 50 and 200 ps at 1e-4
        (loss 2.85 dB at ss_hot, ``signoff sim``).
      - ``sine`` at tt and ss_hot, row sine_loss.
+   * - R21. The model would miss the large-signal part of the Nyquist error. At ss_hot the
+       transistor sine lost 2.85 dB against the ideal quantiser, about 0.086 LSB² of excess error,
+       and poles with one aperture only scale and shift a tone, so such a model could read up to
+       2 dB more SNDR than the transistors while its codes agree within one.
+     - serious
+     - ``scripts/block_runs.py`` runs the ladder, array and second stages (no latches) under the
+       Nyquist sine and takes each path's threshold shift on rising and on falling input, less
+       what the poles and tau_k give, as a shift per unit slope (dyn_rise_k, dyn_fall_k). A slow
+       input then sees the static threshold and a Nyquist input the transistors' one. A project
+       row holds the model's excess error within 0.02 LSB² of the transistors' at tt and ss_hot.
+     - ``sine`` at tt and ss_hot, rows sine_code_diff and sine_excess_agreement.
+   * - R22. The sampling instant could not be resolved by one decision a comparator, and the plan
+       took it from CK while the model samples at CLK, 0.215 ns earlier at tt. ``comp`` printed
+       clk_to_ck_ns in seconds.
+     - serious
+     - t_s is measured in equivalent time with ``nesaf_clkdrv`` and all 63 comparators in the run:
+       each cycle a segment at the Nyquist slope crosses the comparators' inputs 2 ps later, rising
+       and falling in turn, so that each comparator's own offset cancels. The model samples path k
+       at t_r + t_s - tau_k from the CLK edge. ``comp`` prints clk_to_ck_ns in nanoseconds.
+     - The sine's code agreement with no fitted delay (row sine_code_diff).
+   * - R23. The ramp's agreement row cannot fail. Every ramp sample sits 0.25 LSB from a nominal
+       threshold, so model_code_diff of at most one holds for a model one or two samples late or
+       with no corner data at all.
+     - serious
+     - The ramp counts the samples whose codes differ at all, aligned by clock edge and leaving out
+       only samples within 1 mV of a DC threshold, and a project row holds the count at 0 at every
+       corner. The encoder's part (encoder_errors from d_cosim) comes with the encoder.
+     - ``ramp`` at every corner, row ramp_code_diff_samples.
+   * - R24. The sndr bench's runs gave no delays, aperture or second pole, and the encoder bench has
+       no corner, so a model that stops on a missing name could not run there.
+     - serious
+     - One script makes every block run that the model reads and is shared by the ramp, sine and
+       sndr benches, each at its own corner and sample. The model stops with ``$fatal`` on a
+       missing, repeated, unknown or unparsed name. ``tests/cases/model_tt.params`` comes from the
+       script at tt for the benches that have no corner.
+     - ``tests/test_model.py`` (a missing name and a garbled value stop the run);
+       ``block_runs.log`` lists each run with its time in every bench's folder.
+   * - R25. The CI budget was already spent: the README's parts added up to 62.4 minutes against
+       the 58.7 that it stated, and the sine and a model fault add runs.
+     - serious
+     - Bench minutes and peak memory in the README, the block runs one after another after each
+       whole-core transient (about 4.5 minutes and 1.6 GB at tt), the thresholds swept in 4 mV steps, the model's
+       fault aimed at the chain bench, and ``make test`` running at most six runs of
+       ``signoff/nesaf.toml`` at once (3.3 GB each) with the first array's configurations beside
+       it.
+     - The CI run's times and memory in the README.

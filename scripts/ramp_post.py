@@ -49,8 +49,9 @@ def sampled_cycles(time, clock, threshold, samples, start):
     return rising[index], falls, rising[index + 1]
 
 
-def th_timing(time, bits_waves, threshold, cycle_starts, cycle_ends):
-    delays = []
+def th_changes(time, bits_waves, threshold, cycle_starts, cycle_ends):
+    """Delay of every TH change from the start of the cycle that it falls in."""
+    delays = [np.empty(0)]
     for wave in bits_waves:
         crossings = np.concatenate([thermometer.edges(time, wave, threshold, "rising"),
                                     thermometer.edges(time, wave, threshold, "falling")])
@@ -58,7 +59,11 @@ def th_timing(time, bits_waves, threshold, cycle_starts, cycle_ends):
         inside = cycle >= 0
         inside[inside] &= crossings[inside] < cycle_ends[cycle[inside]]
         delays.append(crossings[inside] - cycle_starts[cycle[inside]])
-    delays = np.concatenate(delays)
+    return np.concatenate(delays)
+
+
+def th_timing(time, bits_waves, threshold, cycle_starts, cycle_ends):
+    delays = th_changes(time, bits_waves, threshold, cycle_starts, cycle_ends)
     if delays.size == 0:
         return None, None
     return delays.max(), delays.min()

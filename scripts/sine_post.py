@@ -2,6 +2,7 @@
 """Post script of the sine bench: SNDR and SFDR of the codes beside an ideal 6-bit quantiser."""
 
 import argparse
+import cmath
 import math
 import sys
 
@@ -76,6 +77,40 @@ def spectral_figures(record, cycles):
     return 10 * math.log10(signal / noise), 10 * math.log10(signal / others.max())
 
 
+def chain_response(frequency, f1, f2):
+    """Gain and phase (rad) at `frequency` of the chain's two real poles, unity at DC."""
+    if not (f1 > 0 and f2 > 0):
+        raise PostError(f"the chain's poles must be positive frequencies, not {f1:g} and {f2:g} Hz")
+    response = 1 / ((1 + 1j * frequency / f1) * (1 + 1j * frequency / f2))
+    return abs(response), cmath.phase(response)
+
+
+def chain_reference(clock_edges, peak, frequency, phase_deg, f1, f2, t_s):
+    """Ideal codes of the sine as the chain passes it, sampled t_s after each rising CLK edge.
+
+    The input is peak sin(2 pi f t + phase), as ngspice's SIN source gives it with no delay. We let
+    the chain scale it by |H(j w)| and shift it by arg H, as it does in the steady state, and
+    quantise it at t_r + t_s, where path 32 decides. The reference then follows the chain's own
+    gain and delay, not a fit to the codes, so the loss does not move with the sine's phase.
+    """
+    gain, phase = chain_response(frequency, f1, f2)
+    instants = np.asarray(clock_edges, dtype=float) + t_s
+    passed = gain * peak * np.sin(2 * math.pi * frequency * instants + math.radians(phase_deg) + phase)
+    return ideal_codes(passed), gain, -phase / (2 * math.pi * frequency)
+
+
+def clock_edges_before(ck_edges, clk_edges, period):
+    """The rising CLK edge that leads each rising CK edge, by less than half a period."""
+    clk_edges = np.asarray(clk_edges, dtype=float)
+    index = np.searchsorted(clk_edges, ck_edges, side="right") - 1
+    if np.any(index < 0):
+        raise PostError("a rising ck edge comes before every rising clk edge")
+    lead = np.asarray(ck_edges) - clk_edges[index]
+    if np.any(lead >= period / 2):
+        raise PostError(f"a rising ck edge lags its clk edge by {lead.max() * 1e9:.3g} ns, more than half a period")
+    return clk_edges[index]
+
+
 def sine_phase(record, cycles):
     """Phase (rad) of the sine at bin `cycles`, as a cosine: record ~ A cos(theta n + phase) + c."""
     count = len(record)
@@ -85,7 +120,9 @@ def sine_phase(record, cycles):
     return math.atan2(-b, a)
 
 
-def measure(data, samples, cycles, start=0.0, vddd=1.8):
+def measure(data, samples, cycles, start=0.0, vddd=1.8, chain=None):
+    """Figures of the run's codes. With chain (peak, frequency, phase_deg, f1, f2, t_s), the ideal
+    quantiser follows the chain, as chain_reference says; without, it follows a fit to the codes."""
     if samples < 8:
         raise PostError("samples must be at least 8")
     if math.gcd(samples, cycles) != 1:
@@ -104,6 +141,17 @@ def measure(data, samples, cycles, start=0.0, vddd=1.8):
     bits = np.column_stack([thermometer.digitise(time, wave, reads, threshold) for wave in waves])
     codes = thermometer.codes(bits)
     sndr, sfdr = spectral_figures(codes, cycles)
+
+    if chain is not None:
+        if abs(chain["frequency"] - frequency) > 1e-3 * frequency:
+            raise PostError(f"the sine is at {chain['frequency'] / 1e6:.6g} MHz, but {cycles} cycles in "
+                            f"{samples} samples of this clock are {frequency / 1e6:.6g} MHz")
+        clk = bench_env.read_vectors(data, ["clk"])["clk"]
+        clk_edges = clock_edges_before(decisions, thermometer.edges(time, clk, threshold, "rising"), period.mean())
+        ideal, gain, chain_delay = chain_reference(clk_edges, chain["peak"], chain["frequency"], chain["phase_deg"],
+                                                   chain["f1"], chain["f2"], chain["t_s"])
+        delay = np.mean(decisions - (clk_edges + chain["t_s"] - chain_delay))
+        return _figures(codes, ideal, bits, sndr, sfdr, delay, cycles) | {"chain_gain": gain}, codes, ideal
 
     # The chain's delay shifts the converter's effective sampling instants, and the ideal
     # quantiser samples the input at the same instants, so that a constant delay is no loss.
@@ -124,9 +172,12 @@ def measure(data, samples, cycles, start=0.0, vddd=1.8):
     best = np.flatnonzero(errors == errors.min())
     delay = trials[best[np.argmin(np.abs(trials[best] - guess))]]
     ideal = ideal_codes(np.interp(decisions - delay, time, vectors["vin"]))
-    ideal_sndr, _ = spectral_figures(ideal, cycles)
+    return _figures(codes, ideal, bits, sndr, sfdr, delay, cycles), codes, ideal
 
-    figures = {
+
+def _figures(codes, ideal, bits, sndr, sfdr, delay, cycles):
+    ideal_sndr, _ = spectral_figures(ideal, cycles)
+    return {
         "sndr_db": sndr,
         "sfdr_db": sfdr,
         "ideal_sndr_db": ideal_sndr,
@@ -138,7 +189,6 @@ def measure(data, samples, cycles, start=0.0, vddd=1.8):
         "codes_off": int(np.count_nonzero(codes != ideal)),
         "bubbles": len(thermometer.bubbles(bits)),
     }
-    return figures, codes, ideal
 
 
 

@@ -19,6 +19,7 @@ PERIOD, FIRST, STEP = 8e-9, 16e-9, 50e-12
 FREQUENCY = CYCLES / (SAMPLES * PERIOD)
 PEAK, PHASE = 0.49, 0.3
 VDDD = 1.8
+CLK_LEAD = 0.2e-9
 
 
 def sine(time, peak=PEAK):
@@ -32,7 +33,7 @@ def waves(codes, delay=0.0, peak=PEAK):
     phase = (time - FIRST + PERIOD / 4) % PERIOD - PERIOD / 4
     ck = VDDD * np.clip(np.minimum(phase + 50e-12, PERIOD / 2 - phase + 50e-12) / 100e-12, 0, 1)
     ck[time < FIRST - PERIOD / 4] = 0.0
-    data = {"time": time, "ck": ck, "vin": sine(time, peak)}
+    data = {"time": time, "ck": ck, "clk": np.interp(time + CLK_LEAD, time, ck), "vin": sine(time, peak)}
     cycle = np.clip(np.floor((time - FIRST - 1e-9) / PERIOD).astype(int), -1, SAMPLES - 1)
     held = np.where(cycle >= 0, np.asarray(codes)[np.maximum(cycle, 0)], 0)
     for bit in range(1, 64):
@@ -211,3 +212,78 @@ def test_reads_the_raw_format(tmp_path):
     write_raw(tmp_path / "x.raw", waves(ideal_at(0.0)))
     figures, codes, ideal = sine_post.measure(rawfile.read(tmp_path / "x.raw"), SAMPLES, CYCLES, vddd=VDDD)
     assert np.array_equal(codes, ideal)
+
+
+def chain(t_s=0.1e-9, f1=1e15, f2=1e15):
+    return {"peak": PEAK, "frequency": FREQUENCY, "phase_deg": math.degrees(PHASE), "f1": f1, "f2": f2, "t_s": t_s}
+
+
+def clk_edges():
+    return decisions() - CLK_LEAD
+
+
+@pytest.mark.parametrize("f1, f2, gain, phase", [(FREQUENCY, FREQUENCY, 0.5, -math.pi / 2),
+                                                  (FREQUENCY, 1e30, 1 / math.sqrt(2), -math.pi / 4),
+                                                  (1e30, FREQUENCY, 1 / math.sqrt(2), -math.pi / 4)])
+def test_chain_response_known_answer(f1, f2, gain, phase):
+    assert sine_post.chain_response(FREQUENCY, f1, f2) == pytest.approx((gain, phase), abs=1e-12)
+
+
+def test_chain_response_needs_positive_poles():
+    with pytest.raises(sine_post.PostError):
+        sine_post.chain_response(FREQUENCY, 0.0, 1e9)
+
+
+def test_chain_reference_takes_gain_and_delay():
+    # poles at the input frequency halve the sine and delay it by a quarter period
+    codes, gain, delay = sine_post.chain_reference(clk_edges(), PEAK, FREQUENCY, math.degrees(PHASE),
+                                                   FREQUENCY, FREQUENCY, 0.3e-9)
+    assert gain == pytest.approx(0.5)
+    assert delay == pytest.approx(1 / (4 * FREQUENCY))
+    expected = sine_post.ideal_codes(0.5 * sine(clk_edges() + 0.3e-9 - 1 / (4 * FREQUENCY)))
+    assert np.array_equal(codes, expected)
+    assert codes.max() - codes.min() < 34
+
+    # a later decision, not an earlier one
+    later, _, _ = sine_post.chain_reference(clk_edges(), PEAK, FREQUENCY, math.degrees(PHASE), 1e15, 1e15, 0.3e-9)
+    assert np.array_equal(later, sine_post.ideal_codes(sine(clk_edges() + 0.3e-9)))
+    assert not np.array_equal(later, sine_post.ideal_codes(sine(clk_edges() - 0.3e-9)))
+
+
+def test_chain_reference_run_loses_nothing(tmp_path):
+    reference, _, _ = sine_post.chain_reference(clk_edges(), PEAK, FREQUENCY, math.degrees(PHASE), 300e6, 500e6, 0.1e-9)
+    write_raw(tmp_path / "x.raw", waves(reference))
+    figures, codes, ideal = sine_post.measure(rawfile.read(tmp_path / "x.raw"), SAMPLES, CYCLES, vddd=VDDD,
+                                              chain=chain(0.1e-9, 300e6, 500e6))
+    assert np.array_equal(ideal, reference)
+    assert figures["loss_db"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["excess_lsb2"] == pytest.approx(0.0, abs=1e-9)
+    gain, phase = sine_post.chain_response(FREQUENCY, 300e6, 500e6)
+    assert figures["chain_gain"] == pytest.approx(gain)
+    # the ideal samples the input at the decision less the chain's delay, CLK to decision and poles
+    assert figures["delay_ns"] == pytest.approx((CLK_LEAD - 0.1e-9 - phase / (2 * math.pi * FREQUENCY)) * 1e9, abs=1e-3)
+
+
+def test_chain_reference_is_not_fitted(tmp_path):
+    # codes one sample late differ from the chain's reference at most samples, though a circular
+    # shift leaves their spectrum, and so every power figure, as it was
+    reference, _, _ = sine_post.chain_reference(clk_edges(), PEAK, FREQUENCY, math.degrees(PHASE), 1e15, 1e15, 0.0)
+    write_raw(tmp_path / "x.raw", waves(np.roll(reference, 1)))
+    figures, _, _ = sine_post.measure(rawfile.read(tmp_path / "x.raw"), SAMPLES, CYCLES, vddd=VDDD, chain=chain(0.0))
+    assert figures["codes_off"] > 40
+    assert figures["loss_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_chain_needs_clk(tmp_path):
+    data = waves(ideal_at(0.0))
+    del data["clk"]
+    write_raw(tmp_path / "x.raw", data)
+    with pytest.raises(Exception, match="clk"):
+        sine_post.measure(rawfile.read(tmp_path / "x.raw"), SAMPLES, CYCLES, vddd=VDDD, chain=chain())
+
+
+def test_chain_at_another_frequency_fails(tmp_path):
+    write_raw(tmp_path / "x.raw", waves(ideal_at(0.0)))
+    other = chain() | {"frequency": FREQUENCY * 1.01}
+    with pytest.raises(sine_post.PostError, match="MHz"):
+        sine_post.measure(rawfile.read(tmp_path / "x.raw"), SAMPLES, CYCLES, vddd=VDDD, chain=other)

@@ -53,6 +53,42 @@ The core's ports are `VDD1 VDD2 VDDD VSS VINP VINN VRT VRB CLK IBIAS TH1 ... TH6
 are 1.47344 V and 0.92656 V, IBIAS is 100 uA into the core, and CLK is 125 MHz with a 50 % duty
 cycle. The comparators reset while CLK is low and decide on its rising edge.
 
+## The model
+
+`model/nesaf_model.sv` is a real-number model of the converter as the transistors build it, for
+the chip's own simulations and for the records too long for ngspice (the 4096-sample SNDR, DNL and
+SFDR). Its ports are real `VINP` and `VINN`, `CLK`, `TH[63:1]` and a real `VCHAIN` (the chain's
+output, a1 a2 y). The chain is two real poles with unity gain at DC, and path k decides at
+t_r + t_s - tau_k after each rising CLK edge t_r:
+
+```
+y(t)  = H(s) (VINP - VINN),   H(s) = 1 / ((1 + s / 2 pi f1) (1 + s / 2 pi f2))
+T_k   = t_dc_k + off_c_k / gain_k + dyn_k(dir) dy/dt      (dir: the sign of dy/dt)
+TH_k  = 1 if y(t_r + t_s - tau_k) > T_k, else 0, changing at t_r + t_q
+```
+
+The poles are integrated in closed form between events (input changes, clock edges and the 63
+decision instants) with the input held over each interval, so the model has no time step of its
+own and gives the same codes in Icarus and in Verilator (`tests/test_model.py` runs both). It reads
+its parameters at time zero from the file named by `+params=FILE`, one `name value` a line, and
+stops with `$fatal` on a missing, repeated, unknown or unparsed name.
+
+`scripts/block_runs.py` makes every run that the model reads, at the bench's own corner and mismatch
+sample, and writes `model.params` and `block_runs.log` (each run with its time and peak memory) into
+the run's folder. It reads the cells from signoff's netlist, so the first array is the extracted one.
+
+| Run | Circuit | Gives |
+|---|---|---|
+| `chain_dc_ac` | ladder, bias, first array, 63 second stages loaded by comparator input stages in reset; DC sweep of the input in 4 mV steps, then `.op` and `.ac` at T_1, T_32 and T_63 | t_dc_k and gain_k (each path's second-stage zero crossing and slope), a1, a2, f1 and f2 (fitted to path 32's response up to 3 GHz), tau_k (phase at 61 MHz of paths 1 and 63 against 32, a parabola over k) |
+| `chain_sine` | the same chain under a 60.5 MHz sine a little over full scale | dyn_k(rise), dyn_k(fall): each crossing's threshold shift against the static one, less what H(s) and tau_k give, per unit slope |
+| `comp_offset` | 63 comparators on one clock driver, a slow differential staircase of 3 mV a cycle through 15 kohm | off_c_k |
+| `comp_aperture` | the same, fed from 50 ohm by segments at the Nyquist slope that cross zero 20 ps (coarse) and 2 ps (fine) later each cycle, rising and falling in turn | t_s (the flip, averaged over both directions so that each comparator's offset cancels), t_q |
+
+On a slow ramp the dynamic term vanishes and the model decides on the static thresholds and
+the comparators' offsets. Near Nyquist it shows the threshold that the transistors show. The
+committed `tests/cases/model_tt.params` comes from the script at tt without mismatch and serves
+`make model` and the benches that have no corner.
+
 ## Results
 
 Every figure below comes from the whole CI run (`.ci/run` in a fresh clone with an empty HOME) of
@@ -196,14 +232,16 @@ the chain bench instantiates the chain's blocks itself.
 ## Building and testing
 
 The project needs the `signoff` command, the project's sign-off, installed on this machine with
-ngspice, xschem, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads
+ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator and the sky130A PDK under
+`$PDK_ROOT`. Only a `signoff run` whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem cells into `build/netlist`, draws the first array and runs the typical ramp |
+| `make` | netlists the xschem cells into `build/netlist`, draws the first array and runs the typical ramp with the model beside the transistors (about half an hour), printing its figures; it exits 0 when the converter does its job |
+| `make model` | the model alone, on its ramp and its 60.5 MHz sine at typical from the committed `tests/cases/model_tt.params`, in seconds: the quick look to take first |
 | `make layout` | draws the first preamplifier array with Magic into `build/layout/nesaf_pre1_array.gds` |
-| `make test` | builds the netlists and the layout, runs the pytest tests of `scripts/`, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds the netlists and the layout, runs the pytest tests, then `signoff run` on every configuration in `signoff/`: `signoff/nesaf.toml` with at most six runs at once, the first array's two configurations beside it with two |
 | `make pictures` | draws the layout pictures in `doc/` from the GDS |
 | `make -j4 crossings` | each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, one make target a run (68 runs, about an hour at four at a time) |
 | `.ci/run` | installs what the tests use, runs `make test` and prints `signoff/pending` |
@@ -218,8 +256,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 | `xschem/` | leaf cells with their symbols |
 | `spice/` | `nesaf_pre1_array.spice` and `nesaf_core.spice` |
 | `layout/` | `nesaf_pre1_array.tcl`, the Magic script that draws the first preamplifier array from the PDK's device generators |
-| `benches/` | ngspice decks: ramp, sine, offset, chain, tap, replica, the comparator's own bench, and `pre1_offset` and `rails` for the first array alone |
-| `scripts/` | measurement code (ramp, sine and offset post-processing), the offset budget, netlist generators, the layout picture (`layout_png.py`) |
+| `benches/` | ngspice decks: ramp, sine, offset, chain, tap, replica, the comparator's own bench, `pre1_offset` and `rails` for the first array alone (with their shared `pre1_fixture.spice`), and in `benches/model/` the block runs that give the model its parameters |
+| `model/` | `nesaf_model.sv`, the real-number model, and its testbench |
+| `scripts/` | the command benches (`command_bench.py`: ramp, sine and sndr), the block runs (`block_runs.py`), the model's runner (`model_run.py`, Icarus or Verilator) and quick look (`model_look.py`), measurement code (ramp, sine and offset post-processing), the offset budget, netlist generators, the layout picture (`layout_png.py`) |
 | `crossings/` | `crossings.toml`, the configuration of `make crossings` |
 | `tests/` | pytest tests of the scripts; inputs in `tests/cases`, planted faults in `tests/faults` |
 | `doc/` | `design_review.rst`, `failures.md`, `crossings.md`, pictures of the first array's layout |

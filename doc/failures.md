@@ -322,3 +322,31 @@ and 2.14 dB at 100 and 200 ps (`signoff sim signoff/nesaf.toml sine --corner ss_
 200 ps, and so they were at 3e-4 with 200 ps, and the loss read 2.85 dB. The bench now runs at
 reltol 3e-4 with a 200 ps bound, about 14 minutes a corner. A run at 1e-4 with 20 ps steps did not
 finish within the bench's 30 minutes.
+
+## A fresh operating point at every DC point of the block runs
+
+The model's threshold sweep (276 points from -0.55 V to +0.55 V in 4 mV steps over the ladder,
+array and 63 second stages, no latches) was stopped after 10.4 minutes at tt. Under signoff's
+`ngbehavior=hsa`, ngspice solves every `.dc` point from scratch with gmin stepping, latches or not,
+about 2.4 s a point. Reading the whole deck without hsa took 88 s and 2 GB before the sweep began.
+The deck `benches/model/chain_dc_ac.sp` is read in hsa mode and sets `ngbehavior=a` (through
+`source /dev/null`, which applies it) just before the sweep, so each point starts from the one
+before. The outputs agreed with the hsa sweep to 2.4 uV on a six-point test, and the whole
+DC and AC run takes about 32 s (`signoff sim` of `scripts/block_runs.py` at tt, scratch
+configuration). The same cause is likely behind the gmin stepping of the chain and offset benches
+above; they were not changed.
+
+## Model and transistors apart on four Nyquist samples
+
+The first sine run with the model beside the transistors (`signoff sim signoff/nesaf.toml sine
+--corner tt`, extracted first array, parameters from the block runs of the same run) gave codes at
+most one apart (row sine_code_diff met), but the model's excess error against the ideal quantiser
+was 0.074 LSB² against the transistors' 0.046, 0.027 apart where the row allows 0.02. Four
+samples differ by one code (2, 3, 34 and 35, near quarter scale). At each of them the model's own
+input lies within 0.02 LSB (0.3 mV) of its threshold at the decision instant, and in each the
+transistors decide as if they sampled 1 to 2 ps later than the model (0.17 V/ns of input slope).
+The model's t_s is resolved to 2 ps in the equivalent-time run, whose comparators are driven from a
+stiff 50 ohm source, while in the core the second stage drives them through about 10 kohm, where the
+comparators' kickback settles more slowly. This is the first recorded attempt; the row stays
+pending with its figure. A second attempt would drive the equivalent-time segments through the
+second stage's output impedance and read the crossing at the comparator's own inputs.
