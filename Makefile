@@ -41,11 +41,14 @@ ramp: netlists
 model:
 	python3 scripts/model_look.py --params tests/cases/model_tt.params --build build/model
 
-# A whole-core transient holds 3.3 GB, so the converter's configuration runs at most six at once
-# (19.8 GB). The first array's own configurations run beside it, two runs at a time of about 1 GB
-# each, one configuration after the other; every log is printed once all have ended.
+# signoff starts runs in the order of the rows, the locked ones first. The four ramps (3.3 GB each)
+# start beside three offset samples (1.1 GB), and the two sines (3.3 GB) only once every offset,
+# chain, tap, replica and sndr run has started, which at seven runs a time is well after the ramps
+# have ended. So the main configuration holds at most about 17 GB. The first array's own
+# configurations run beside it, two runs at a time (1.0 GB each), one after the other, and every
+# log is printed once all have ended.
 MAIN_CONFIG := signoff/nesaf.toml
-MAIN_JOBS := 6
+MAIN_JOBS := 7
 ARRAY_JOBS := 2
 
 test: netlists layout

@@ -232,7 +232,7 @@ Later cases
      - serious
      - Bench minutes and peak memory in the README, the block runs one after another after each
        whole-core transient (about 4.5 minutes and 1.6 GB at tt), the thresholds swept in 4 mV steps, the model's
-       fault aimed at the chain bench, and ``make test`` running at most six runs of
-       ``signoff/nesaf.toml`` at once (3.3 GB each) with the first array's configurations beside
-       it.
+       fault aimed at the chain bench, and ``make test`` running at most seven runs of
+       ``signoff/nesaf.toml`` at once, which by signoff's row order never puts the ramps (3.3 GB
+       each) beside the sines, with the first array's configurations beside it.
      - The CI run's times and memory in the README.

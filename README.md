@@ -241,7 +241,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 | `make` | netlists the xschem cells into `build/netlist`, draws the first array and runs the typical ramp with the model beside the transistors (about half an hour), printing its figures; it exits 0 when the converter does its job |
 | `make model` | the model alone, on its ramp and its 60.5 MHz sine at typical from the committed `tests/cases/model_tt.params`, in seconds: the quick look to take first |
 | `make layout` | draws the first preamplifier array with Magic into `build/layout/nesaf_pre1_array.gds` |
-| `make test` | builds the netlists and the layout, runs the pytest tests, then `signoff run` on every configuration in `signoff/`: `signoff/nesaf.toml` with at most six runs at once, the first array's two configurations beside it with two |
+| `make test` | builds the netlists and the layout, runs the pytest tests, then `signoff run` on every configuration in `signoff/`: `signoff/nesaf.toml` with at most seven runs at once (about 17 GB, see the Makefile), the first array's two configurations beside it two runs at a time |
 | `make pictures` | draws the layout pictures in `doc/` from the GDS |
 | `make -j4 crossings` | each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, one make target a run (68 runs, about an hour at four at a time) |
 | `.ci/run` | installs what the tests use, runs `make test` and prints `signoff/pending` |
