@@ -65,6 +65,8 @@ module nesaf_model (
 
   // parameter file
 
+  `include "nesaf_text.svh"
+
   function automatic string scalar_name(input int index);
     case (index)
       0: return "a1";
@@ -85,15 +87,6 @@ module nesaf_model (
       4: return "dyn_rise_";
       default: return "dyn_fall_";
     endcase
-  endfunction
-
-  function automatic bit is_space(input byte character);
-    // space, tab, line feed and carriage return
-    return character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13;
-  endfunction
-
-  function automatic bit is_digit(input byte character);
-    return character >= "0" && character <= "9";
   endfunction
 
   // Splits a line into at most three words, dropping a # comment. A count of 3 means three or more.
@@ -121,42 +114,6 @@ module nesaf_model (
       end
     end
   endtask
-
-  // A plain decimal number: optional sign, digits with an optional point, optional exponent.
-  function automatic bit is_plain_number(input string text);
-    int position;
-    int digits;
-    position = 0;
-    digits = 0;
-    if (position < text.len() && (text[position] == "+" || text[position] == "-"))
-      position++;
-    while (position < text.len() && is_digit(text[position])) begin
-      position++;
-      digits++;
-    end
-    if (position < text.len() && text[position] == ".") begin
-      position++;
-      while (position < text.len() && is_digit(text[position])) begin
-        position++;
-        digits++;
-      end
-    end
-    if (digits == 0)
-      return 0;
-    if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
-      position++;
-      if (position < text.len() && (text[position] == "+" || text[position] == "-"))
-        position++;
-      digits = 0;
-      while (position < text.len() && is_digit(text[position])) begin
-        position++;
-        digits++;
-      end
-      if (digits == 0)
-        return 0;
-    end
-    return position == text.len();
-  endfunction
 
   // Path number K of a name PREFIX followed by K (1 to 63, no leading zero), or 0.
   function automatic int path_of(input string name, input string prefix);

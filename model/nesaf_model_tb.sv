@@ -52,14 +52,7 @@ module nesaf_model_tb;
 
   // stimulus file
 
-  function automatic bit is_space(input byte character);
-    // space, tab, line feed and carriage return
-    return character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13;
-  endfunction
-
-  function automatic bit is_digit(input byte character);
-    return character >= "0" && character <= "9";
-  endfunction
+  `include "nesaf_text.svh"
 
   // Splits a line into words after dropping a # comment. A count of 4 means four or more.
   task automatic split_line(input string line, output int count, output string key, output string first_value,
@@ -90,41 +83,6 @@ module nesaf_model_tb;
       end
     end
   endtask
-
-  function automatic bit is_plain_number(input string text);
-    int position;
-    int digits;
-    position = 0;
-    digits = 0;
-    if (position < text.len() && (text[position] == "+" || text[position] == "-"))
-      position++;
-    while (position < text.len() && is_digit(text[position])) begin
-      position++;
-      digits++;
-    end
-    if (position < text.len() && text[position] == ".") begin
-      position++;
-      while (position < text.len() && is_digit(text[position])) begin
-        position++;
-        digits++;
-      end
-    end
-    if (digits == 0)
-      return 0;
-    if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
-      position++;
-      if (position < text.len() && (text[position] == "+" || text[position] == "-"))
-        position++;
-      digits = 0;
-      while (position < text.len() && is_digit(text[position])) begin
-        position++;
-        digits++;
-      end
-      if (digits == 0)
-        return 0;
-    end
-    return position == text.len();
-  endfunction
 
   task automatic read_number(input string path, input int line_number, input string key, input string text,
                              output real value);

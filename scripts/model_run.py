@@ -105,12 +105,13 @@ def build(simulator, folder):
     folder.mkdir(parents=True, exist_ok=True)
     if simulator == "icarus":
         target = folder / f"{TOP}.vvp"
-        command = ["iverilog", "-g2012", "-o", str(target), *map(str, SOURCES)]
+        command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(target), *map(str, SOURCES)]
         run_command = ["vvp", "-n", str(target)]
     else:
         # every delay that the model and its testbench schedule is at least 1 fs, never #0
         target = folder / "verilator" / TOP
-        command = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", "--build-jobs", "2", "--top-module", TOP,
+        command = ["verilator", "--binary", "--timing", "--no-sched-zero-delay", f"-I{ROOT / 'model'}",
+                   "--build-jobs", "2", "--top-module", TOP,
                    "-Mdir", str(folder / "verilator"), "-o", TOP, *map(str, SOURCES)]
         run_command = [str(target)]
 
