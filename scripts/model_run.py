@@ -15,6 +15,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = (ROOT / "model" / "nesaf_model.sv", ROOT / "model" / "nesaf_model_tb.sv")
+INCLUDES = (ROOT / "model" / "nesaf_text.svh",)
 TOP = "nesaf_model_tb"
 WIDTH = 63
 SIMULATORS = ("icarus", "verilator")
@@ -115,7 +116,7 @@ def build(simulator, folder):
                    "-Mdir", str(folder / "verilator"), "-o", TOP, *map(str, SOURCES)]
         run_command = [str(target)]
 
-    newest = max(source.stat().st_mtime for source in SOURCES)
+    newest = max(source.stat().st_mtime for source in SOURCES + INCLUDES)
     if target.is_file() and target.stat().st_mtime > newest:
         return run_command
     target.unlink(missing_ok=True)
