@@ -92,19 +92,20 @@ committed `tests/cases/model_tt.params` comes from the script at tt without mism
 ## Results
 
 Every figure below comes from the whole CI run (`.ci/run` in a fresh clone with an empty HOME) of
-commit 8706124, which ended SIGNOFF OPEN on `signoff/nesaf.toml` with only the model, the
-encoder and the flow open. The first preamplifier array is extracted from its layout, and every
-other block is its schematic with junction areas and estimated wire loads. The model and the
-encoder are not built.
+commit eee4681, which ended SIGNOFF OPEN on `signoff/nesaf.toml` with the encoder, the flow and
+the row sine_excess_agreement open, and SIGNOFF PASS on both configurations of the first array. The
+first preamplifier array is extracted from its layout, and every other block is its schematic with
+junction areas and estimated wire loads. The model's figures come from the model, with parameters
+from block runs of the same cells at the same corner and sample.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | missing codes, bubbles, falls on the 128-cycle ramp | 0 each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | latest TH change after CK (ns) | at most 1.5 | 0.45 | 0.64 | 0.68 | 0.67 |
-| earliest TH change after CK (ns) | at least 0.2 | 0.34 | 0.46 | 0.47 | 0.28 |
+| earliest TH change after CK (ns) | at least 0.2 | 0.34 | 0.47 | 0.47 | 0.28 |
 | offset sigma, 30 samples (mV) | at most 4 | 2.71 | 2.80 | 2.52 | 2.92 |
 | first stage part, sigma1 (mV) | 3.46 (stretch) | 1.92 | 1.91 | 1.91 | 1.92 |
-| second stage part, sigma2 / A1 (mV) | 1.73 (stretch) | 1.48 | 1.57 | 1.27 | 1.69 |
+| second stage part, sigma2 / A1 (mV) | 1.73 (stretch) | 1.49 | 1.57 | 1.27 | 1.70 |
 | comparator part, sigma_c / (A1 A2) (mV) | 1.0 (stretch) | 0.52 | 0.58 | 0.38 | 0.67 |
 | chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 23.8 | 21.0 | 33.6 | 18.0 |
 | chain bandwidth (MHz) | at least 250 | 318 | 261 | 281 | 370 |
@@ -117,16 +118,34 @@ encoder are not built.
 | bias loops' phase margin, worse of the two (deg) | at least 60 | 75.1 | 76.3 | 70.9 | 79.3 |
 | bias loops' start-up after a supply ramp (ns) | at most 3000 | 1636 | 1790 | 1877 | 1475 |
 | comparator decisions at 0.5 to 100 mV overdrive | 0 wrong | 0 | 0 | 0 | 0 |
-| 60.5 MHz sine, loss against an ideal quantiser (dB) | at most 3 | 2.17 | 2.85 |  |  |
+| CLK to CK, the clock driver's delay (ns) | | 0.216 | 0.280 | 0.269 | 0.184 |
+| 60.5 MHz sine, loss against an ideal quantiser (dB) | at most 3 | 2.61 | 2.59 |  |  |
 | 60.5 MHz sine, SNDR (dB) | at least 33 (stretch) | 36.9 | 34.4 |  |  |
 | 60.5 MHz sine, SFDR (dB) | at least 45 (stretch) | 42.6 | 39.3 |  |  |
 
-The offset parts and the sine's SNDR and SFDR are stretch rows that gate nothing. The latest TH
-change at ff_hot is one decision, comparator 18 at sample 36, where the ramp sample fell close to
-its threshold; the next latest at ff_hot is 0.34 ns, and a run with a 50 ps step bound
-(`signoff sim`, same codes) read 0.37 ns. The sine's figures at ss_hot are lower than in earlier
-runs because the bench now runs at reltol 3e-4, where its codes no longer depend on the step
-(see `doc/failures.md`). Power at tt over the ramp is 28.1 mW in all (row: at most 50 mW):
+The model beside the transistors, and the specification's rows on the model:
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| ramp, largest code difference, model against transistors | at most 1 | 1 | 1 | 1 | 1 |
+| ramp, samples whose codes differ, outside 1 mV of a DC threshold | 0 | 0 | 0 | 0 | 0 |
+| 60.5 MHz sine, largest code difference | at most 1 | 1 | 1 |  |  |
+| 60.5 MHz sine, excess error against the ideal quantiser, transistors and model (LSB²) | | 0.046, 0.074 | 0.082, 0.061 |  |  |
+| 60.5 MHz sine, the two excess errors apart (LSB²) | at most 0.02 | 0.027 (pending) | 0.021 (pending) |  |  |
+| SNDR at 61.0 MHz on the model, five mismatch samples (dB) | at least 33 | | 35.83, 35.58, 35.50, 35.65, 34.98 | | |
+| DNL on the model's thresholds, five samples (LSB) | at most 0.5 (stretch) | | 0.51, 0.41, 0.45, 0.39, 0.44 | | |
+| SFDR at 61.0 MHz on the model, five samples (dB) | at least 45 (stretch) | | 44.8, 45.9, 42.6, 44.0, 40.0 | | |
+
+The offset parts, DNL, SFDR and the transistor sine's SNDR and SFDR are stretch rows that gate
+nothing. On the ramp the model and the transistors differ by one code at a few samples at every
+corner, each within 1 mV of a threshold (at tt samples 4, 32 and 103, 0.62 to 0.73 mV from it). The
+sine's loss is now taken against an ideal quantiser fed with the chain's own gain and delay at the
+input frequency, from the block runs (|H(jw)|, arg H and t_s), so it no longer depends on the sine's
+phase. It reads 2.61 dB at tt against 2.17 dB with the delay fitted to the codes as before.
+The model's excess error lies 0.027 LSB² above the transistors' at tt and 0.021 LSB² below them at
+ss_hot. At tt four near-quarter-scale samples sit within 0.02 LSB of the model's thresholds and the
+transistors decide them as if 1 to 2 ps later (`doc/failures.md`); that row is pending after two
+recorded attempts. Power at tt over the ramp is 28.1 mW in all (row: at most 50 mW):
 
 | Block | Budget | tt |
 |---|---|---|
@@ -140,34 +159,37 @@ rose by 14 % when the loads went from 8 to 7 kohm for the chain's bandwidth with
 The comparator takes 171 fJ a decision at tt. Every row not met, and every part not built, is in
 `signoff/pending`, which CI prints.
 
-### Run times
+### Run times and memory
 
-Each bench's time for one run in the CI run of commit 8706124, which ran eight simulations at
-once on 8 cores, read from the times of each run's deck and log. CI runs every bench at the four
-locked corners, the offset with 30 samples at each (120 runs), and the sine at tt and ss_hot.
+Each bench's time for one run in the CI run of commit eee4681, read from the times of each run's
+files, and its peak memory as the command benches log it for each simulator they start (the
+offset's from one `signoff sim` of two samples under `/usr/bin/time`; tap, comp, chain and
+replica were not measured). `signoff/nesaf.toml` ran seven runs at once,
+and the first array's configurations two at a time beside it, on 8 cores.
 
-| Bench | Minutes a run | CPU minutes in CI |
-|---|---|---|
-| ramp | 22.6 to 24.1 | 94 |
-| offset, one sample | 0.8 to 1.7 | 134 |
-| sine | 15.0 to 15.9 | 31 |
-| tap | 5.0 to 5.3 | 21 |
-| comp | 3.6 to 3.9 | 15 |
-| chain | 2.0 to 2.4 | 9 |
-| replica | 1.6 to 1.7 | 6 |
+| Bench | Minutes a run | CPU minutes in CI | Peak memory |
+|---|---|---|---|
+| ramp (block runs, model, transistors) | 35.6 to 37.1 (5.8 to 6.0, 0.1, 29.7 to 31.0) | 146 | 3.22 GB |
+| offset, one sample | 1.1 to 2.0 | 172 | 1.1 GB |
+| sine (block runs, model, transistors) | 19.7 to 20.7 (4.6 to 4.7, 0.04, 15.0 to 16.1) | 40 | 3.2 GB |
+| sndr, one sample (block runs, model) | 6.1 to 6.6 (4.5 to 5.0, 1.5 to 1.7) | 32 | 1.55 GB |
+| tap | 5.1 to 5.5 | 21 | |
+| comp | 3.0 to 3.7 | 14 | |
+| chain | 2.5 to 3.0 | 11 | |
+| replica | 1.5 to 1.7 | 6 | |
 
-The CI run of commit 9d3d2c8 had taken 439 CPU minutes for the same rows (ramp 139, offset 205, sine
-39). The offset bench now sweeps in 8 mV steps and lets its transients take steps of up to 200 ps at
-reltol 1e-4, the ramp's step bound went from 50 to 100 ps, the sine's to 200 ps at reltol 3e-4, and
-the chain finds its thresholds in 4 mV steps. Each deck gives the comparison runs beside the change.
-signoff starts the runs in the order of the rows, the locked ones first, so the sine's rows are the
-first of the project's own. `signoff run signoff/nesaf.toml` took 48.1 minutes for its rows, the
-sine's two runs ending last, and 3.0 minutes for the circuit fault, which reruns chain_gain at every
-corner. `signoff run signoff/pre1_array.toml` then took 6.4 minutes (DRC, LVS and extraction, 120
-first-array samples, the layout fault) and `signoff run signoff/pre1_rails.toml` 4.9 (extraction
-with resistance and the rails bench at four corners). The whole CI run took 58.7 minutes, within the
-75 minutes that we allow. The run of commit 585aefd, with the sine still at the default reltol and
-the chain's 2 mV steps, took 56.8 minutes.
+`signoff run signoff/nesaf.toml` took 72.8 minutes for its rows and 5.2 for the two circuit
+faults, which rerun chain_gain and chain_bw at every corner. Beside it, `signoff run
+signoff/pre1_array.toml` took 28.7 minutes (DRC, LVS and extraction, 120 first-array samples, the
+layout fault) and `signoff/pre1_rails.toml` 8.4, both ending long before the main run. With 1.0
+minute for the installs, the netlists, the layout and the pytest tests, the whole CI run took
+79.0 minutes (79.1 by `time`), over the 75 minutes that we allow; that row is pending. The runs
+start in the order of the rows, the locked ones first, so the ramps (3.2 GB each) started with
+three offset samples and the sines only about 58 minutes in, after every offset, chain, tap, replica and
+sndr run, and ended last. The largest memory in use, sampled every 15 s with `free`, was 19,428 MiB of 24,104 MiB.
+The block runs add about 6 minutes to each ramp and 4.7 to each sine, and the sndr bench's five
+samples and the second fault about 37 CPU minutes; the CI run of commit 8706124 had taken 58.7
+minutes without them.
 
 ## First array layout
 

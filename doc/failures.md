@@ -347,6 +347,26 @@ input lies within 0.02 LSB (0.3 mV) of its threshold at the decision instant, an
 transistors decide as if they sampled 1 to 2 ps later than the model (0.17 V/ns of input slope).
 The model's t_s is resolved to 2 ps in the equivalent-time run, whose comparators are driven from a
 stiff 50 ohm source, while in the core the second stage drives them through about 10 kohm, where the
-comparators' kickback settles more slowly. This is the first recorded attempt; the row stays
-pending with its figure. A second attempt would drive the equivalent-time segments through the
-second stage's output impedance and read the crossing at the comparator's own inputs.
+comparators' kickback settles more slowly. That run is the first recorded attempt.
+
+The second attempt asked whether the transistors' codes were themselves that exact. The same
+composed deck was run again at reltol 1e-4 with a 100 ps step bound instead of 3e-4 and 200 ps
+(ngspice on the deck that `signoff sim` wrote, tt, 28 minutes), and all 64 codes came out the same,
+so the difference lies in the model. In the CI run of commit eee4681 the row read 0.027 LSB² at tt and 0.021 at ss_hot, and it stays pending with those figures. A
+third attempt would drive the equivalent-time segments through the second stage's output
+impedance instead of 50 ohm, and load the chain's Nyquist run with comparators that evaluate,
+because in the core the comparators' input capacitance and kickback at the decision differ from
+those of a comparator in reset.
+
+## CI time over its budget with the model's benches
+
+The CI run of commit eee4681 (`.ci/run` in a fresh clone, empty HOME, 8 cores) passed in 79.1
+minutes against the 75 that we allow, up from 58.7 minutes. Every ramp and sine now runs the block
+runs before its transistors (about 6 and 4.7 minutes under load), the sndr bench adds five samples
+of 6.1 to 6.6 minutes, and the new circuit fault reruns the chain at four corners. signoff starts
+runs in the order of the rows, locked ones first, so the two sines, whose rows are the project's
+own, started about 58 minutes in and ended last. The main configuration now runs seven at a time
+with the first array's configurations beside it (they ended after 37 minutes), which the memory
+allows because the ramps and the sines never run together. Not yet done: shorter comparator block
+runs (63 comparators cost about 2.5 s a cycle) and the offset bench's transients, the two largest
+remaining costs; the row ci-time stays pending.
