@@ -44,28 +44,9 @@ module nesaf_model (
   initial TH = '0;
   initial VCHAIN = 0.0;
 
-  // Inside a larger expression Verilator reads $realtime as $time (whole ns), so it is copied
-  // into a real variable before it is scaled.
-  function automatic longint current_fs();
-    real now;
-    now = $realtime;
-    return longint'(now * 1e6);
-  endfunction
-
-  task automatic wait_until(input longint target_fs);
-    longint now_fs;
-    now_fs = current_fs();
-    if (target_fs > now_fs)
-      #((target_fs - now_fs) * 1e-6);
-  endtask
-
-  function automatic longint seconds_to_fs(input real seconds);
-    return longint'(seconds * 1e15);
-  endfunction
+  `include "nesaf_text.svh"
 
   // parameter file
-
-  `include "nesaf_text.svh"
 
   function automatic string scalar_name(input int index);
     case (index)

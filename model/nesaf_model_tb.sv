@@ -33,26 +33,9 @@ module nesaf_model_tb;
   real pwl_value[$];
   int codes_file;
 
-  function automatic longint current_fs();
-    real now;
-    now = $realtime;
-    return longint'(now * 1e6);
-  endfunction
-
-  task automatic wait_until(input longint target_fs);
-    longint now_fs;
-    now_fs = current_fs();
-    if (target_fs > now_fs)
-      #((target_fs - now_fs) * 1e-6);
-  endtask
-
-  function automatic longint seconds_to_fs(input real seconds);
-    return longint'(seconds * 1e15);
-  endfunction
+  `include "nesaf_text.svh"
 
   // stimulus file
-
-  `include "nesaf_text.svh"
 
   // Splits a line into words after dropping a # comment. A count of 4 means four or more.
   task automatic split_line(input string line, output int count, output string key, output string first_value,

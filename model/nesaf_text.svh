@@ -1,4 +1,23 @@
-// Parameter and stimulus file reading, shared by the model and its testbench
+// Time and text helpers shared by the model and its testbench
+
+  // Inside a larger expression Verilator reads $realtime as $time (whole ns), so it is copied
+  // into a real variable before it is scaled.
+  function automatic longint current_fs();
+    real now;
+    now = $realtime;
+    return longint'(now * 1e6);
+  endfunction
+
+  task automatic wait_until(input longint target_fs);
+    longint now_fs;
+    now_fs = current_fs();
+    if (target_fs > now_fs)
+      #((target_fs - now_fs) * 1e-6);
+  endtask
+
+  function automatic longint seconds_to_fs(input real seconds);
+    return longint'(seconds * 1e15);
+  endfunction
 
   function automatic bit is_space(input byte character);
     // space, tab, line feed and carriage return
