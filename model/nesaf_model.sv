@@ -70,32 +70,6 @@ module nesaf_model (
     endcase
   endfunction
 
-  // Splits a line into at most three words, dropping a # comment. A count of 3 means three or more.
-  task automatic split_line(input string line, output int count, output string name, output string value);
-    int start;
-    int position;
-    string word;
-    count = 0;
-    name = "";
-    value = "";
-    position = 0;
-    while (position < line.len() && line[position] != "#" && count < 3) begin
-      if (is_space(line[position])) begin
-        position++;
-      end else begin
-        start = position;
-        while (position < line.len() && !is_space(line[position]) && line[position] != "#")
-          position++;
-        word = line.substr(start, position - 1);
-        if (count == 0)
-          name = word;
-        else if (count == 1)
-          value = word;
-        count++;
-      end
-    end
-  endtask
-
   // Path number K of a name PREFIX followed by K (1 to 63, no leading zero), or 0.
   function automatic int path_of(input string name, input string prefix);
     string digits;
@@ -116,6 +90,7 @@ module nesaf_model (
     int file;
     int line_number;
     int words;
+    string extra;
     int path_number;
     bit known;
     string line;
@@ -140,7 +115,7 @@ module nesaf_model (
     line_number = 0;
     while ($fgets(line, file) != 0) begin
       line_number++;
-      split_line(line, words, name, text);
+      split_line(line, words, name, text, extra);
       if (words == 0)
         continue;
       if (words != 2 || !is_plain_number(text))

@@ -63,3 +63,33 @@
     end
     return position == text.len();
   endfunction
+
+  // Splits a line into words after dropping a # comment. A count of 4 means four or more.
+  task automatic split_line(input string line, output int count, output string key, output string first_value,
+                            output string second_value);
+    int start;
+    int position;
+    string word;
+    count = 0;
+    key = "";
+    first_value = "";
+    second_value = "";
+    position = 0;
+    while (position < line.len() && line[position] != "#" && count < 4) begin
+      if (is_space(line[position])) begin
+        position++;
+      end else begin
+        start = position;
+        while (position < line.len() && !is_space(line[position]) && line[position] != "#")
+          position++;
+        word = line.substr(start, position - 1);
+        case (count)
+          0: key = word;
+          1: first_value = word;
+          2: second_value = word;
+          default: ;
+        endcase
+        count++;
+      end
+    end
+  endtask
