@@ -219,6 +219,13 @@ xprobe63_m5 xpre1.xs66.sa NB1 0 headroom_probe W=20 L=0.5
 xprobe63_m6 xpre1.xs66.sb NB1 0 headroom_probe W=20 L=0.5
 
 .control
+* In signoff's ngbehavior=hsa every DC point and operating point here starts from scratch with
+* gmin steps. This bench has no transient, so it runs in plain ngbehavior=a (reading any file
+* applies the mode), where each DC point starts from the one before: at tt every figure was the
+* same to six digits, in 59 s instead of 144 s.
+set ngbehavior=a
+source /dev/null
+
 save v(O1P) v(O1N) v(Q1P) v(Q1N) v(O32P) v(O32N) v(Q32P) v(Q32N) v(O63P) v(O63N) v(Q63P) v(Q63N)
 
 * Results go into variables, because plot numbers shift when an analysis needs gmin stepping.
@@ -237,8 +244,8 @@ set vcm2_low = 1e9
 set vcm2_high = -1e9
 
 foreach path 1 32 63
-  * The path's threshold, the second stage's zero crossing within 16 mV of nominal. Every DC
-  * point takes gmin steps; at ss_hot 4 mV steps gave every figure of 2 mV steps to five digits.
+  * The path's threshold, the second stage's zero crossing within 16 mV of nominal; at ss_hot
+  * 4 mV steps gave every figure of 2 mV steps to five digits.
   let nominal = ($path - 32) * 15.625m
   let lo = nominal - 16m
   let hi = nominal + 16m

@@ -77,9 +77,13 @@ vclkn clkn 0 0
 .control
 save o32p o32n q32p q32n th vddd
 
-* DC zero crossings of the first and second stage on path 32
-* 8 mV steps, because every DC point of the extracted array takes gmin steps (about two seconds
-* each); on tt sample 1 the crossings moved by under 0.01 mV against 4 mV steps
+* DC zero crossings of the first and second stage on path 32, in 8 mV steps (on tt sample 1 the
+* crossings moved by under 0.01 mV against 4 mV steps). In signoff's ngbehavior=hsa every DC point
+* starts from scratch with gmin steps, so the sweep runs in plain ngbehavior=a (reading any file
+* applies the mode), where each point starts from the one before: the same crossings on tt sample 1
+* in 8 s less. The transients go back to hsa, in which the decisions below were checked.
+set ngbehavior=a
+source /dev/null
 dc vd -24m 24m 8m
 let first = v(o32p) - v(o32n)
 let second = v(q32p) - v(q32n)
@@ -89,9 +93,14 @@ let off1_mv = off1 * 1000
 let off2_mv = (off12 - off1) * 1000
 print off1_mv off2_mv
 
+set ngbehavior=hsa
+source /dev/null
+
 * Bisection of the first decision after the operating point, read before CK falls. The
 * comparator's own offset referred to the input is under 0.7 mV sigma at every corner, so the
 * bracket is the second stage's crossing +-3 mV (over 4 sigma), and six halvings leave 0.094 mV.
+* The ends are not simulated: a threshold outside the bracket shows as an end that never moved,
+* and the run then stops with an error instead of printing a figure.
 * One decision a transient: on tt sample 1, deciding at the second edge of a 16.2 ns run, as
 * before, gave the same nine decisions in 1.7 times the time. The bisection's state lives in
 * variables, because each transient makes a new current plot. Moving the input by alter without
@@ -103,17 +112,11 @@ let low = off12 - 3m
 let high = off12 + 3m
 set low = "$&low"
 set high = "$&high"
-foreach step 0 1 2 3 4 5 6 7
-  if $step = 0
-    set vin = $low
-  else
-    if $step = 1
-      set vin = $high
-    else
-      let middle = ($low + $high) / 2
-      set vin = "$&middle"
-    end
-  end
+set low_moved = 0
+set high_moved = 0
+foreach step 1 2 3 4 5 6
+  let middle = ($low + $high) / 2
+  set vin = "$&middle"
   alterparam vdset = $vin
   reset
   tran 20p 5.1n 0 200p
@@ -121,13 +124,21 @@ foreach step 0 1 2 3 4 5 6 7
   meas tran vsupply find v(vddd) at=4.9n
   let decision = vth gt vsupply / 2
   echo bisect $step $vin $&decision
-  if $step gt 1
-    if decision
-      set high = $vin
-    else
-      set low = $vin
-    end
+  if decision
+    set high = $vin
+    set high_moved = 1
+  else
+    set low = $vin
+    set low_moved = 1
   end
+end
+if $low_moved = 0
+  echo error: every decision was high, so the threshold lies below or within a last step of the low end $low V
+  quit 1
+end
+if $high_moved = 0
+  echo error: every decision was low, so the threshold lies above or within a last step of the high end $high V
+  quit 1
 end
 let offc_mv = (($low + $high) / 2 - $off12) * 1000
 print offc_mv
