@@ -51,11 +51,7 @@ READ_DELAY = 7.5e-9
 # at the chain's input, and +-60 mV holds 4.8 sigma of the comparator's offset.
 OFFSET_RANGE = 0.06
 OFFSET_STEP = 3e-3
-# The aperture run's trapezoid at the second stages' inputs, differential: in the core the first
-# stage's outputs swing up to +-0.9 V, and +-0.5 V at the Nyquist slope lasts over two of the
-# second stage's time constants on each side of the crossing, so its output crosses at its steady
-# slope.
-APERTURE_CLIP = 0.5
+APERTURE_CLIP = 0.3
 COARSE_STEP = 20e-12
 COARSE_WINDOW = (-60e-12, 240e-12)
 # A wide fine window comes from the spread of the offsets, which also spreads the flips over the
@@ -610,8 +606,8 @@ def load_raw(path, names):
         raise BlockRunError(str(error)) from None
 
 
-def comparator_waves(path, inputs=("inp_source", "inn_source")):
-    names = ["time", "clk", "ck", *inputs] + [f"th{index}" for index in PATHS]
+def comparator_waves(path):
+    names = ["time", "clk", "ck", "inp_source", "inn_source"] + [f"th{index}" for index in PATHS]
     data = load_raw(path, names)
     return data, {index: data[f"th{index}"] for index in PATHS}
 
@@ -646,28 +642,21 @@ def offset_run(runner, vcm2, vddd):
     return offsets, clock_to_ck
 
 
-def aperture_run(runner, name, a2, lag, vddd, slope, start, stop, step):
-    """Flip instants after CLK of every comparator, each driven by its own second stage.
-
-    slope is the Nyquist slope at the comparators' inputs; the trapezoid at the second stages'
-    inputs has slope / a2 and starts lag earlier, so that the second stages' outputs cross about
-    start to stop after CLK. The times are taken from the crossings of the twin second stage
-    whose load is a comparator input in reset, as the model's y is.
-    """
+def aperture_run(runner, name, vcm2, vddd, slope, start, stop, step):
     cycles = int(math.ceil((stop - start) / step)) + 1
-    parameters = {"clip": APERTURE_CLIP, "half_width": APERTURE_CLIP * a2 / slope,
-                  "first_crossing": CLOCK_FIRST + start - lag, "step": step,
+    parameters = {"vcm2": vcm2, "clip": APERTURE_CLIP, "half_width": APERTURE_CLIP / slope,
+                  "first_crossing": CLOCK_FIRST + start, "step": step,
                   "stop_time": CLOCK_FIRST + cycles * CLOCK_PERIOD + READ_DELAY + 0.1e-9}
     runner.run("comp_aperture", parameters, ["comp_aperture.raw"], name=name)
-    data, outputs = comparator_waves(runner.folder / "comp_aperture.raw", ("twinp", "twinn"))
+    data, outputs = comparator_waves(runner.folder / "comp_aperture.raw")
     times = data["time"]
     edges = clock_edges(times, data["clk"], vddd)
     edges, outcomes = read_decisions(times, outputs, edges, vddd)
     if edges.size < cycles + 1:
         raise BlockRunError(f"{name}: {edges.size} decisions, {cycles + 1} expected")
 
-    # the reference: the twin second stage's crossings
-    source = data["twinp"] - data["twinn"]
+    # the stiff source's own crossings; the 50 ohm and the input gate add about 0.1 ps
+    source = data["inp_source"] - data["inn_source"]
     rising = thermometer.edges(times, source, 0.0, "rising")
     falling = thermometer.edges(times, source, 0.0, "falling")
     delays, kinds = pair_crossings(edges, rising, falling)
@@ -676,28 +665,23 @@ def aperture_run(runner, name, a2, lag, vddd, slope, start, stop, step):
     measured = {path: outcome[1:] for path, outcome in outcomes.items()}
     flips = sampling_flips(delays[1:], kinds[1:], measured)
     output = output_delays(times, outputs, edges, outcomes, vddd)
-    return flips, output, delays[1:]
+    return flips, output
 
 
 def comparators(runner, static, vddd):
     offsets, clock_to_ck = offset_run(runner, static["vcm2"], vddd)
     slope = static["gains"][MIDDLE] * 2 * math.pi * SINE_FREQUENCY * NYQUIST_PEAK
-    # A ramp comes out of a single pole one time constant late, and the two fitted poles are about
-    # equal; the coarse pass then measures the second stage's own lag for the fine one.
-    lag = 1 / (2 * math.pi * static["f2"])
 
     # coarse pass about CK, then a fine pass over every comparator's flips
     start, stop = clock_to_ck + COARSE_WINDOW[0], clock_to_ck + COARSE_WINDOW[1]
-    flips, _, delays = aperture_run(runner, "comp_aperture_coarse", static["a2"], lag, vddd, slope, start, stop,
-                                    COARSE_STEP)
-    lag += float(np.min(delays)) - start
+    flips, _ = aperture_run(runner, "comp_aperture_coarse", static["vcm2"], vddd, slope, start, stop, COARSE_STEP)
     every = [value for pair in flips.values() for value in pair]
     runner.result(f"flips {min(every) * 1e12:.1f} to {max(every) * 1e12:.1f} ps after CLK, "
-                  f"t_s about {sampling_instant(flips) * 1e12:.1f} ps, second stage's lag {lag * 1e12:.1f} ps")
+                  f"t_s about {sampling_instant(flips) * 1e12:.1f} ps")
     start = min(every) - COARSE_STEP - FINE_MARGIN
     stop = max(every) + COARSE_STEP + FINE_MARGIN
     step = max(FINE_STEP, (stop - start) / FINE_CYCLES)
-    flips, output, _ = aperture_run(runner, "comp_aperture_fine", static["a2"], lag, vddd, slope, start, stop, step)
+    flips, output = aperture_run(runner, "comp_aperture_fine", static["vcm2"], vddd, slope, start, stop, step)
     t_s = sampling_instant(flips)
     t_q = float(np.median(output))
 

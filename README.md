@@ -82,7 +82,7 @@ the run's folder. It reads the cells from signoff's netlist, so the first array 
 | `chain_dc_ac` | ladder, bias, first array, 63 second stages loaded by comparator input stages in reset; DC sweep of the input in 4 mV steps, then `.op` and `.ac` at T_1, T_32 and T_63 | t_dc_k and gain_k (each path's second-stage zero crossing and slope), a1, a2, f1 and f2 (fitted to path 32's response up to 3 GHz), tau_k (phase at 61 MHz of paths 1 and 63 against 32, a parabola over k) |
 | `chain_sine` | the same chain under a 60.5 MHz sine a little over full scale | dyn_k(rise), dyn_k(fall): each crossing's threshold shift against the static one, less what H(s) and tau_k give, per unit slope |
 | `comp_offset` | 63 comparators on one clock driver, a slow differential staircase of 3 mV a cycle through 15 kohm | off_c_k |
-| `comp_aperture` | the same comparators, each driven by its own second stage (biased as in the core) with segments at the Nyquist slope that cross zero 20 ps (coarse) and 2 ps (fine) later each cycle, rising and falling in turn; a twin second stage loaded by a comparator input in reset gives the reference crossings, as the model's y is that output | t_s (the flip after CLK, averaged over both directions so that each comparator's offset cancels), t_q |
+| `comp_aperture` | the same, fed from 50 ohm by segments at the Nyquist slope that cross zero 20 ps (coarse) and 2 ps (fine) later each cycle, rising and falling in turn | t_s (the flip, averaged over both directions so that each comparator's offset cancels), t_q |
 
 On a slow ramp the dynamic term vanishes and the model decides on the static thresholds and
 the comparators' offsets. Near Nyquist it shows the threshold that the transistors show. The

@@ -352,11 +352,35 @@ comparators' kickback settles more slowly. That run is the first recorded attemp
 The second attempt asked whether the transistors' codes were themselves that exact. The same
 composed deck was run again at reltol 1e-4 with a 100 ps step bound instead of 3e-4 and 200 ps
 (ngspice on the deck that `signoff sim` wrote, tt, 28 minutes), and all 64 codes came out the same,
-so the difference lies in the model. In the CI run of commit eee4681 the row read 0.027 LSB² at tt and 0.021 at ss_hot, and it stays pending with those figures. A
-third attempt would drive the equivalent-time segments through the second stage's output
-impedance instead of 50 ohm, and load the chain's Nyquist run with comparators that evaluate,
-because in the core the comparators' input capacitance and kickback at the decision differ from
-those of a comparator in reset.
+so the difference lies in the model. In the CI run of commit eee4681 the row read 0.027 LSB² at tt
+and 0.021 at ss_hot.
+
+Before the third attempt, the ss_hot sine deck of that CI run was rerun by hand with every
+second-stage output saved (ngspice on the composed deck, 17 minutes). All 11 samples on which the
+model and the transistors differed at ss_hot, and the 4 at tt, differ in the direction of the
+input's slope: the transistors decide as if later. At each of them the second-stage output Q_k of
+the deciding path crosses zero 5 to 14 ps after the model's decision instant t_r + t_s, and the
+comparator decided by its value after the crossing; on correctly decided samples the crossing came
+14.3 to 22 ps after it and the comparator decided by the value before. So in the core the
+comparators decide about 14 ps after the instant that the 50 ohm equivalent-time run gives. The
+same run shows that the chain's own delay in the core depends on the clock's phase: against the
+model's y (two poles, tau_k and the dynamic terms, all from runs with the comparators in reset),
+the Q_k crossings of paths 17 to 48 lag by about 36 ps while the comparators evaluate, by about
+10 ps late in reset and by about 3 ps in the first half nanosecond after CLK, and paths 1 to 16
+and 49 to 63 lag some 2 to 8 ps more than the middle ones.
+
+The third attempt (commit a02a7fd) drove each comparator of the equivalent-time run from its own
+nesaf_pre2, biased as in the core, and timed the flips from the crossings of a twin second stage
+loaded by a comparator input in reset. t_s rose by 9.4 ps at tt and 18.9 ps at ss_hot. `signoff sim
+signoff/nesaf.toml sine` at each corner (extracted first array): at tt every code agreed and the
+row read 0 LSB² (loss 2.01 dB); at ss_hot it read 0.041 LSB² with the codes at most one apart, and
+the loss, whose ideal reference takes t_s as part of the chain's delay, rose to 3.79 dB, over its
+3 dB row. The later t_s is right for the middle paths but the end paths' extra lag is not in the
+model, and the two no longer cancel. The change was reverted: the 50 ohm run's t_s meets every row
+but this one. The row stays pending after three recorded attempts. What it would take is a dynamic
+term measured with the comparators evaluating in the run, at the decision instant itself, which
+crossings cannot give (they are disturbed by the kickback there); a clocked chain run long enough
+to place decisions near every threshold costs about as much as the transistor sine itself.
 
 ## CI time over its budget with the model's benches
 
