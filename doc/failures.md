@@ -394,3 +394,13 @@ with the first array's configurations beside it (they ended after 37 minutes), w
 allows because the ramps and the sines never run together. Not yet done: shorter comparator block
 runs (63 comparators cost about 2.5 s a cycle) and the offset bench's transients, the two largest
 remaining costs; the row ci-time stays pending.
+
+## Offset bisection without its bracket ends
+
+To save two of the offset bench's eight transients, the bisection stopped simulating the bracket's
+ends and began at its midpoint. The CI run of commit 1d4dac3 failed on it: scripts/offset_post.py
+reads the first two steps as the ends of the bracket, and at ff_hot sample 1 the first two midpoint
+steps both decided 0 (at tt the two samples of a `signoff sim` had happened to pass). The bench
+simulates the ends again; it keeps the DC sweep in ngbehavior=a, which gave the same decisions and
+figures on tt sample 1 in 45.5 s instead of 53.8 s.
+
