@@ -393,7 +393,9 @@ own, started about 58 minutes in and ended last. The main configuration now runs
 with the first array's configurations beside it (they ended after 37 minutes), which the memory
 allows because the ramps and the sines never run together. Not yet done: shorter comparator block
 runs (63 comparators cost about 2.5 s a cycle) and the offset bench's transients, the two largest
-remaining costs; the row ci-time stays pending.
+remaining costs. The offset, chain and first-array offset benches then ran their DC sweeps without
+gmin stepping at every point, and `.ci/run` of commit 46a5b17 passed in 64.5 minutes; the row
+ci-time was removed.
 
 ## Offset bisection without its bracket ends
 
@@ -403,4 +405,3 @@ reads the first two steps as the ends of the bracket, and at ff_hot sample 1 the
 steps both decided 0 (at tt the two samples of a `signoff sim` had happened to pass). The bench
 simulates the ends again; it keeps the DC sweep in ngbehavior=a, which gave the same decisions and
 figures on tt sample 1 in 45.5 s instead of 53.8 s.
-
