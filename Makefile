@@ -41,12 +41,13 @@ ramp: netlists
 model:
 	python3 scripts/model_look.py --params tests/cases/model_tt.params --build build/model
 
-# signoff starts runs in the order of the rows, the locked ones first. The four ramps (3.3 GB each)
-# start beside three offset samples (1.1 GB), and the two sines (3.3 GB) only once every offset,
-# chain, tap, replica and sndr run has started, which at seven runs a time is well after the ramps
-# have ended. So the main configuration holds at most about 17 GB. The first array's own
-# configurations run beside it, two runs at a time (1.0 GB each), one after the other, and every
-# log is printed once all have ended.
+# signoff starts runs in the order of the rows, the locked ones first. The whole-core transients
+# (ramp, sine, tap) hold about 3.2 GiB each, every other run 1.1 to 1.6 GiB. The four ramps start
+# beside three offset samples, and the two sines only once every offset, chain, tap, replica and
+# sndr run has started, which at seven runs a time is well after the ramps have ended. Even seven
+# whole-core runs at once (about 22 GiB) would fit in the machine's 23.5 GiB; the CI run of
+# commit 46a5b17 held at most 19 GiB. The first array's own configurations run beside it, two
+# runs at a time (1.0 GiB each), one after the other, and every log is printed once all have ended.
 MAIN_CONFIG := signoff/nesaf.toml
 MAIN_JOBS := 7
 ARRAY_JOBS := 2

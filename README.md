@@ -92,7 +92,7 @@ committed `tests/cases/model_tt.params` comes from the script at tt without mism
 ## Results
 
 Every figure below comes from the whole CI run (`.ci/run` in a fresh clone with an empty HOME) of
-commit eee4681, which ended SIGNOFF OPEN on `signoff/nesaf.toml` with the encoder, the flow and
+commit 46a5b17, which ended SIGNOFF OPEN on `signoff/nesaf.toml` with the encoder, the flow and
 the row sine_excess_agreement open, and SIGNOFF PASS on both configurations of the first array. The
 first preamplifier array is extracted from its layout, and every other block is its schematic with
 junction areas and estimated wire loads. The model's figures come from the model, with parameters
@@ -118,7 +118,7 @@ from block runs of the same cells at the same corner and sample.
 | bias loops' phase margin, worse of the two (deg) | at least 60 | 75.1 | 76.3 | 70.9 | 79.3 |
 | bias loops' start-up after a supply ramp (ns) | at most 3000 | 1636 | 1790 | 1877 | 1475 |
 | comparator decisions at 0.5 to 100 mV overdrive | 0 wrong | 0 | 0 | 0 | 0 |
-| CLK to CK, the clock driver's delay (ns) | | 0.216 | 0.280 | 0.269 | 0.184 |
+| CLK to CK, the clock driver's delay (ns) | | 0.215 | 0.277 | 0.267 | 0.182 |
 | 60.5 MHz sine, loss against an ideal quantiser (dB) | at most 3 | 2.61 | 2.59 |  |  |
 | 60.5 MHz sine, SNDR (dB) | at least 33 (stretch) | 36.9 | 34.4 |  |  |
 | 60.5 MHz sine, SFDR (dB) | at least 45 (stretch) | 42.6 | 39.3 |  |  |
@@ -144,8 +144,8 @@ input frequency, from the block runs (|H(jw)|, arg H and t_s), so it no longer d
 phase. It reads 2.61 dB at tt against 2.17 dB with the delay fitted to the codes as before.
 The model's excess error lies 0.027 LSB² above the transistors' at tt and 0.021 LSB² below them at
 ss_hot. At tt four near-quarter-scale samples sit within 0.02 LSB of the model's thresholds and the
-transistors decide them as if 1 to 2 ps later (`doc/failures.md`); that row is pending after two
-recorded attempts. Power at tt over the ramp is 28.1 mW in all (row: at most 50 mW):
+transistors decide them as if 1 to 2 ps later (`doc/failures.md`); that row is pending after three
+recorded attempts, with these figures as its best. Power at tt over the ramp is 28.1 mW in all (row: at most 50 mW):
 
 | Block | Budget | tt |
 |---|---|---|
@@ -161,35 +161,36 @@ The comparator takes 171 fJ a decision at tt. Every row not met, and every part 
 
 ### Run times and memory
 
-Each bench's time for one run in the CI run of commit eee4681, read from the times of each run's
-files, and its peak memory as the command benches log it for each simulator they start (the
-offset's from one `signoff sim` of two samples under `/usr/bin/time`; tap, comp, chain and
-replica were not measured). `signoff/nesaf.toml` ran seven runs at once,
-and the first array's configurations two at a time beside it, on 8 cores.
+Each bench's time for one run in the CI run of commit 46a5b17 (`.ci/run` in a fresh clone with an
+empty HOME, 8 cores), read from the times of each run's files, and the peak memory of its largest
+process. The ramp, sine and sndr benches log the peak of each program that they start; for the
+others it was read with GNU `time -v` around one `signoff sim` of the same commit at tt (offset
+with two samples).
 
-| Bench | Minutes a run | CPU minutes in CI | Peak memory |
+| Bench | Minutes a run | CPU minutes in CI | Peak memory (MiB) |
 |---|---|---|---|
-| ramp (block runs, model, transistors) | 35.6 to 37.1 (5.8 to 6.0, 0.1, 29.7 to 31.0) | 146 | 3.22 GB |
-| offset, one sample | 1.1 to 2.0 | 172 | 1.1 GB |
-| sine (block runs, model, transistors) | 19.7 to 20.7 (4.6 to 4.7, 0.04, 15.0 to 16.1) | 40 | 3.2 GB |
-| sndr, one sample (block runs, model) | 6.1 to 6.6 (4.5 to 5.0, 1.5 to 1.7) | 32 | 1.55 GB |
-| tap | 5.1 to 5.5 | 21 | |
-| comp | 3.0 to 3.7 | 14 | |
-| chain | 2.5 to 3.0 | 11 | |
-| replica | 1.5 to 1.7 | 6 | |
+| ramp (block runs, model, transistors) | 30.3 to 31.5 (5.2 to 5.3, 0.1, 25.0 to 26.2) | 124 | 3219 |
+| offset, one sample | 0.7 to 1.4 | 124 | 1084 |
+| sine (block runs, model, transistors) | 18.7 to 20.5 (4.3 to 4.5, 0.05, 14.4 to 15.9) | 39 | 3204 |
+| sndr, one sample (block runs, model) | 6.1 to 6.9 (4.6 to 5.3, 1.4 to 1.6) | 33 | 1553 |
+| tap | 5.1 to 5.3 | 21 | 3195 |
+| comp | 2.5 to 3.2 | 12 | 1232 |
+| replica | 1.3 to 1.6 | 6 | 1205 |
+| chain | 0.7 to 0.9 | 3 | 1565 |
 
-`signoff run signoff/nesaf.toml` took 72.8 minutes for its rows and 5.2 for the two circuit
-faults, which rerun chain_gain and chain_bw at every corner. Beside it, `signoff run
-signoff/pre1_array.toml` took 28.7 minutes (DRC, LVS and extraction, 120 first-array samples, the
-layout fault) and `signoff/pre1_rails.toml` 8.4, both ending long before the main run. With 1.0
-minute for the installs, the netlists, the layout and the pytest tests, the whole CI run took
-79.0 minutes (79.1 by `time`), over the 75 minutes that we allow; that row is pending. The runs
-start in the order of the rows, the locked ones first, so the ramps (3.2 GB each) started with
-three offset samples and the sines only about 58 minutes in, after every offset, chain, tap, replica and
-sndr run, and ended last. The largest memory in use, sampled every 15 s with `free`, was 19,428 MiB of 24,104 MiB.
-The block runs add about 6 minutes to each ramp and 4.7 to each sine, and the sndr bench's five
-samples and the second fault about 37 CPU minutes; the CI run of commit 8706124 had taken 58.7
-minutes without them.
+`signoff run signoff/nesaf.toml` ran seven runs at a time and took 61.4 minutes for its rows and
+1.9 for the two circuit faults, which rerun chain_gain and chain_bw at every corner. Before it, 1.2
+minutes went to the installs, the netlists, the layout and the pytest tests, so the whole CI run
+took 64.5 minutes (64 min 29 s by `time`), within the 75 minutes that we allow. Beside the main
+run, `signoff run signoff/pre1_array.toml` took 8.9 minutes (DRC, LVS and extraction, 120
+first-array samples, the layout fault) and `signoff/pre1_rails.toml` 4.1, both ending within the
+first 14 minutes. The runs start in the order of the rows, the locked ones first: the four ramps
+started beside three offset samples and ended 31 minutes in; the chain, tap, replica and sndr runs
+followed the last offsets, and the two sines started 40 minutes in, as the taps ended, and ended
+last, 59 and 61 minutes in. The largest memory in use, sampled every 15 s with `free`, was 19,398
+MiB of 24,103. Seven whole-core transients at once would hold about 22,500 MiB, which the row
+order does not start together. The block runs add about 5.2 minutes to each ramp and 4.4 to each
+sine.
 
 ## First array layout
 
