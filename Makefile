@@ -42,7 +42,7 @@ model:
 	python3 scripts/model_look.py --params tests/cases/model_tt.params --build build/model
 
 # signoff starts runs in the order of the rows, the locked ones first. The whole-core transients
-# (ramp, sine, tap) hold about 3.2 GiB each, every other run 1.1 to 1.6 GiB. The four ramps start
+# (ramp, sine, tap) hold about 3.1 GiB each, every other run 1.1 to 1.5 GiB. The four ramps start
 # beside three offset samples, and the two sines only once every offset, chain, tap, replica and
 # sndr run has started, which at seven runs a time is well after the ramps have ended. Even seven
 # whole-core runs at once (about 22 GiB) would fit in the machine's 23.5 GiB; the CI run of
