@@ -42,26 +42,29 @@ model:
 	python3 scripts/model_look.py --params tests/cases/model_tt.params --build build/model
 
 # signoff starts runs in the order of the rows, the locked ones first. The whole-core transients
-# (ramp, sine, tap) hold about 3.1 GiB each, every other run 1.1 to 1.5 GiB. The four ramps start
-# beside three offset samples, and the two sines only once every offset, chain, tap, replica and
-# sndr run has started, which at seven runs a time is well after the ramps have ended. Even seven
-# whole-core runs at once (about 22 GiB) would fit in the machine's 23.5 GiB; the CI run of
-# commit 46a5b17 held at most 19 GiB. The first array's own configurations run beside it, two
-# runs at a time (1.0 GiB each), one after the other, and every log is printed once all have ended.
+# (ramp, sine, tap) hold about 2.7 GiB each, the offset runs 1.1 GiB and every other run 1.2 to
+# 1.6 GiB, so at most five whole-core runs may share the memory with three small ones. The main
+# configuration runs six at a time: its four ramps start beside two offset samples, and its taps
+# follow the last offsets, after the ramps. The transistor sine has a configuration of its own so
+# that it starts with the ramps, one corner after the other, and the first array's two
+# configurations run beside it one run at a time. Every log is printed once all have ended.
 MAIN_CONFIG := signoff/nesaf.toml
-MAIN_JOBS := 7
-ARRAY_JOBS := 2
+SINE_CONFIG := signoff/nesaf_sine.toml
+ARRAY_CONFIGS := $(filter-out $(MAIN_CONFIG) $(SINE_CONFIG),$(CONFIGS))
+MAIN_JOBS := 6
 
 test: netlists layout
 	python3 -m pytest -q tests
 	@mkdir -p build/logs
-	@signoff run -j $(MAIN_JOBS) $(MAIN_CONFIG) > build/logs/$(notdir $(MAIN_CONFIG)).log 2>&1 & main=$$!; \
-	  status=0; \
-	  for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
-	    signoff run -j $(ARRAY_JOBS) $$config > build/logs/$$(basename $$config).log 2>&1 || status=1; \
+	@status=0; \
+	  signoff run -j $(MAIN_JOBS) $(MAIN_CONFIG) > build/logs/$(notdir $(MAIN_CONFIG)).log 2>&1 & main=$$!; \
+	  signoff run -j 1 $(SINE_CONFIG) > build/logs/$(notdir $(SINE_CONFIG)).log 2>&1 & sine=$$!; \
+	  for config in $(ARRAY_CONFIGS); do \
+	    signoff run -j 1 $$config > build/logs/$$(basename $$config).log 2>&1 || status=1; \
 	  done; \
 	  wait $$main || status=1; \
-	  for config in $(MAIN_CONFIG) $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+	  wait $$sine || status=1; \
+	  for config in $(MAIN_CONFIG) $(SINE_CONFIG) $(ARRAY_CONFIGS); do \
 	    echo "== signoff run $$config"; cat build/logs/$$(basename $$config).log; \
 	  done; \
 	  exit $$status

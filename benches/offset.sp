@@ -96,47 +96,102 @@ print off1_mv off2_mv
 set ngbehavior=hsa
 source /dev/null
 
-* Bisection of the first decision after the operating point, read before CK falls. The
-* comparator's own offset referred to the input is under 0.7 mV sigma at every corner, so the
-* bracket is the second stage's crossing +-3 mV (over 4 sigma), and six halvings leave 0.094 mV.
-* One decision a transient: on tt sample 1, deciding at the second edge of a 16.2 ns run, as
-* before, gave the same nine decisions in 1.7 times the time. The bisection's state lives in
-* variables, because each transient makes a new current plot. Moving the input by alter without
-* a reset ran slower in side-by-side runs, so each step resets. The circuit is static except
-* around the edge, so the step may grow to 200 ps. Against 20 ps steps, four samples at tt gave
-* the same thresholds and four at ss_cold two the same and two one step lower.
+* Search for the first decision after the operating point on a grid of 64 cells of 0.094 mV over
+* the second stage's crossing +-3 mV. The comparator's own offset referred to the input is under
+* 0.7 mV sigma at every corner, so the search starts on the middle 32 cells and moves out by 16
+* cells when an end fails, which still covers +-3 mV (over 4 sigma). An end of the first bracket
+* is simulated only when the last bracket still holds it, so the threshold always lies between
+* two simulated decisions, and a typical sample needs five transients instead of eight.
+*
+* One decision a transient: on tt sample 1, deciding at the second edge of a 16.2 ns run gave the
+* same nine decisions in 1.7 times the time. On tt samples 1 to 3, one run making eight decisions
+* on 4 ns clock cycles, with alter and resume between them, took as long as eight runs, because
+* the reset at the falling edge costs as many time steps as the decision. Moving the input by
+* alter without a reset slowed each transient by about what the reset saves, so each step resets.
+* The search state lives in variables, because each transient makes a new current plot.
+* TH is read just before CK falls. Reading it at 2 ns, 1 ns after the edge, gave the same
+* thresholds on four samples at tt but thresholds one or two steps higher on all four at ss_cold.
+* The circuit is static except around the edge, so the step may grow to 200 ps. Against 20 ps
+* steps, four samples at tt gave the same thresholds and four at ss_cold two the same and two one
+* step lower.
+*
+* The operating point goes straight to gmin stepping (noopiter): on tt sample 1 plain Newton had
+* not converged after 400 iterations, and on tt sample 4 the option left the transient unchanged.
+* Device bypass must stay off. On tt sample 4 it settled the operating point with the second
+* stage's outputs at 1.78 V instead of 1.23 V, and the decision at 1.82 mV flipped.
 set off12 = "$&off12"
-let low = off12 - 3m
-let high = off12 + 3m
-set low = "$&low"
-set high = "$&high"
-foreach step 0 1 2 3 4 5 6 7
-  if $step = 0
-    set vin = $low
+set lo = 16
+set hi = 48
+set lo_known = 0
+set hi_known = 0
+set step = 0
+while $step < 16
+  let span = $hi - $lo
+  if span gt 1
+    let k = floor(($lo + $hi) / 2)
+    set k = "$&k"
   else
-    if $step = 1
-      set vin = $high
+    if $lo_known = 0
+      set k = $lo
     else
-      let middle = ($low + $high) / 2
-      set vin = "$&middle"
+      if $hi_known = 0
+        set k = $hi
+      else
+        break
+      end
     end
   end
+  let vin = $off12 + ($k - 32) * 6m / 64
+  set vin = "$&vin"
   alterparam vdset = $vin
   reset
+  option noopiter
   tran 20p 5.1n 0 200p
   meas tran vth find v(th) at=4.9n
   meas tran vsupply find v(vddd) at=4.9n
   let decision = vth gt vsupply / 2
   echo bisect $step $vin $&decision
-  if $step gt 1
+  if $k = $lo
     if decision
-      set high = $vin
+      if $lo = 0
+        break
+      end
+      set hi = $lo
+      set hi_known = 1
+      let lo = $lo - 16
+      set lo = "$&lo"
+      set lo_known = 0
     else
-      set low = $vin
+      set lo_known = 1
+    end
+  else
+    if $k = $hi
+      if decision
+        set hi_known = 1
+      else
+        if $hi = 64
+          break
+        end
+        set lo = $hi
+        set lo_known = 1
+        let hi = $hi + 16
+        set hi = "$&hi"
+        set hi_known = 0
+      end
+    else
+      if decision
+        set hi = $k
+        set hi_known = 1
+      else
+        set lo = $k
+        set lo_known = 1
+      end
     end
   end
+  let step = $step + 1
+  set step = "$&step"
 end
-let offc_mv = (($low + $high) / 2 - $off12) * 1000
+let offc_mv = (($lo + $hi) / 2 - 32) * 6 / 64
 print offc_mv
 .endc
 .end

@@ -147,9 +147,12 @@ Later cases
      - ``make crossings`` (``doc/crossings.md``), rows replica_pm and the chain_m rows in CI.
    * - R17. The TH window is measured from CK, but the encoder is clocked from CLK.
      - minor
-     - The comparator bench prints clk_to_ck_ns (0.215 ns at tt, schematic), which the encoder's
-       constraints must add. The encoder and its flow are not built yet.
-     - ``comp`` prints the delay; the flow's slack once the encoder exists (pending).
+     - The encoder's constraints take TH from the rising CLK edge at the core's pin, as input
+       delays of at most 1.8 ns and at least 0.35 ns, which hold the CLK-to-CK delay (0.216 ns
+       at tt in the ramp's block runs) and the window from CK. The ramp measures the window from
+       CLK itself.
+     - ``ramp`` at every corner, rows ramp_th_valid_clk and ramp_th_hold_clk; ``flow`` slack at
+       the slow, cold and fast views.
    * - R18. At ss_hot the chain's bandwidth leaves about 9 fF on each first-stage output beyond its
        8 fF estimate.
      - minor
@@ -157,6 +160,11 @@ Later cases
        but the chain then read 239 MHz at ss_hot with the larger second-stage pair. The loads
        went from 8 to 7 kohm, with the tails following through the V/R loop.
      - ``signoff run signoff/pre1_array.toml`` (pex) and ``chain`` on the extracted array.
+   * - R19. An encoder bench around the model needs TH, not Gray.
+     - minor
+     - ``nesaf_model`` gives TH[63:1], and ``nesaf_adc`` joins it to ``rtl/nesaf_encoder.sv`` for the
+       D word that a chip's simulation reads. ``make model`` prints the model's D words.
+     - ``encoder`` runs its testbench around ``nesaf_adc``.
    * - The drawn array's gate tracks put each tap beside VINP and not VINN, so a full-scale step
        put a common charge into the string, and the extracted tap error read 9.5 mV at ss_hot.
      - serious
@@ -216,8 +224,10 @@ Later cases
      - serious
      - The ramp counts the samples whose codes differ at all, aligned by clock edge and leaving out
        only samples within 1 mV of a DC threshold, and a project row holds the count at 0 at every
-       corner. The encoder's part (encoder_errors from d_cosim) comes with the encoder.
-     - ``ramp`` at every corner, row ramp_code_diff_samples.
+       corner. The ramp also runs the encoder's RTL on the transistors' TH through d_cosim and
+       counts the Gray words that differ from the Gray code of the count of ones of the same
+       sample (encoder_errors, at most 0).
+     - ``ramp`` at every corner, rows ramp_code_diff_samples and ramp_encoder_errors.
    * - R24. The sndr bench's runs gave no delays, aperture or second pole, and the encoder bench has
        no corner, so a model that stops on a missing name could not run there.
      - serious
@@ -236,3 +246,57 @@ Later cases
        ``signoff/nesaf.toml`` at once, which by signoff's row order never puts the ramps (3.3 GB
        each) beside the sines, with the first array's configurations beside it.
      - The CI run's times and memory in the README.
+
+The logic
+---------
+
+A later reading of the plan for the encoder, its flow and its place in the ramp found cases where
+the tools fail without a word. Each has a bench that would fail on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26. The Icarus side of d_cosim keeps each port's value in one 32-bit word, so a port of
+       63 or 65 bits wraps onto its low bits with matching counts and no warning.
+     - serious
+     - The wrapper ``rtl/nesaf_encoder_cosim.sv`` has no port wider than 32 bits (clk, rst_n,
+       th_low[32:1], th_high[63:33], d[5:0]), and the SPICE side lists each port most
+       significant bit first. The ramp fails on any d_cosim warning about ports or loading.
+     - ``encoder``: a short d_cosim deck drives 72 known TH words through the wrapper
+       (cosim_failures, row encoder_cosim).
+   * - R27. With adc_bridge's default levels a 100 ps CLK edge reaches Icarus as 1, x, 0, which is
+       two negedges, so a register on the falling edge loads twice and the latency drops a cycle.
+     - serious
+     - Every adc_bridge has in_low = in_high = vddd/2 and 1 ps delays, and d_cosim's own delay is
+       1 ps. The encoder also holds its Gray word on the rising edge between the two falling-edge
+       registers, so a fall through x loads the same values twice.
+     - ``encoder`` drives six CLK edges through x (row encoder_bench); ``ramp`` encoder_errors.
+   * - R28. TH timed from the falling edge would be checked against the wrong edges.
+     - serious
+     - The SDC sets TH's input delays on the rising CLK edge that launches it (-max 1.8 ns,
+       -min 0.35 ns), and the ramp measures the latest and earliest TH change from the rising
+       CLK edge at the core's pin.
+     - ``ramp`` at every corner, rows ramp_th_valid_clk and ramp_th_hold_clk; ``flow`` slack.
+   * - R29. The ramp stopped at the last word's update, so code 63 was seen twice only.
+     - serious
+     - The transient runs to 1052 ns, past the last decision plus 2.5 periods. Each of the 128
+       words is read 2 periods after its rising CLK edge, midway between D's updates, and a run
+       too short to hold the last word stops the bench.
+     - ``ramp`` encoder_errors at every corner.
+   * - R30. Only the RTL was simulated, so a synthesis slip or a difference between read_slang
+       and Icarus would pass.
+     - serious
+     - The flow bench reruns the encoder's ramp, bubble and reset cases on its own 6_final.v with
+       the kit's functional cell models. The kit's flip-flop primitives go to x on a clock through
+       x, so the six x-edge words are printed apart there and left out of the gate-level rows.
+     - ``flow``, rows flow_gate_failures and flow_gate_unknowns.
+   * - R31. CI took 119.7 minutes on another host of the same kind against 64.5 here, 19 s under
+       the hard limit, before the logic was added.
+     - serious
+     - CI_FIX_TEXT
+     - The README's CI time and its parts.

@@ -1,6 +1,6 @@
 `timescale 1ns/1fs
 
-// Drives nesaf_model from a stimulus file and writes one line a rising CLK edge
+// Drives nesaf_adc from a stimulus file and writes one line a decision
 module nesaf_model_tb;
   localparam real PI = 3.141592653589793;
   localparam int PATHS = 63;
@@ -8,15 +8,15 @@ module nesaf_model_tb;
   real VINP = 0.0;
   real VINN = 0.0;
   logic CLK = 0;
-  logic [63:1] TH;
-  real VCHAIN;
+  logic rst_n = 0;
+  logic [5:0] D;
 
-  nesaf_model model (
+  nesaf_adc adc (
     .VINP(VINP),
     .VINN(VINN),
     .CLK(CLK),
-    .TH(TH),
-    .VCHAIN(VCHAIN)
+    .rst_n(rst_n),
+    .D(D)
   );
 
   // stimulus
@@ -32,6 +32,7 @@ module nesaf_model_tb;
   real pwl_time[$];
   real pwl_value[$];
   int codes_file;
+  int words_file = 0;
 
   `include "nesaf_text.svh"
 
@@ -196,7 +197,9 @@ module nesaf_model_tb;
   endtask
 
   // CLK switches at the 50 % points of the decks' 100 ps edges. The TH word of each rising edge
-  // is read at the next one, before the model updates it, so one more edge is run.
+  // is read at the next one, before the model updates it. D holds the Gray word of rising edge n
+  // from 1.5 to 2.5 periods after it, so it is read at edge n + 2 and written under decision n.
+  // Two more edges are run for the last decision's word.
   task automatic drive_clock();
     longint period_fs;
     longint first_fs;
@@ -204,29 +207,40 @@ module nesaf_model_tb;
     string thermometer;
     period_fs = seconds_to_fs(period);
     first_fs = seconds_to_fs(first);
-    for (int edge_index = 0; edge_index <= samples; edge_index++) begin
+    for (int edge_index = 0; edge_index <= samples + 1; edge_index++) begin
       edge_fs = first_fs + edge_index * period_fs;
       wait_until(edge_fs);
-      if (edge_index > 0) begin
+      if (edge_index > 0 && edge_index <= samples) begin
         thermometer = "";
         for (int k = 1; k <= PATHS; k++)
-          thermometer = {thermometer, TH[k] === 1'b1 ? "1" : TH[k] === 1'b0 ? "0" : "x"};
+          thermometer = {thermometer, adc.th[k] === 1'b1 ? "1" : adc.th[k] === 1'b0 ? "0" : "x"};
         $fdisplay(codes_file, "%0d %.10e %0d %s", edge_index - 1, (edge_fs - period_fs) * 1e-15,
-                  $countones(TH), thermometer);
+                  $countones(adc.th), thermometer);
       end
-      if (edge_index == samples)
+      if (edge_index > 1 && words_file != 0)
+        $fdisplay(words_file, "%0d %.10e %b", edge_index - 2, (edge_fs - 2 * period_fs) * 1e-15, D);
+      if (edge_index == samples + 1)
         break;
       CLK = 1;
       wait_until(edge_fs + period_fs / 2);
       CLK = 0;
     end
     $fclose(codes_file);
+    if (words_file != 0)
+      $fclose(words_file);
     $finish;
+  endtask
+
+  // rst_n is asserted from time zero and released halfway to the first rising edge
+  task automatic release_reset();
+    wait_until(seconds_to_fs(first) / 2);
+    rst_n = 1;
   endtask
 
   initial begin
     string stimulus_path;
     string codes_path;
+    string words_path;
     if (!$value$plusargs("stimulus=%s", stimulus_path))
       $fatal(1, "nesaf_model_tb: no stimulus file given (+stimulus=FILE)");
     if (!$value$plusargs("codes=%s", codes_path))
@@ -235,8 +249,14 @@ module nesaf_model_tb;
     codes_file = $fopen(codes_path, "w");
     if (codes_file == 0)
       $fatal(1, "nesaf_model_tb: cannot write %s", codes_path);
+    if ($value$plusargs("words=%s", words_path)) begin
+      words_file = $fopen(words_path, "w");
+      if (words_file == 0)
+        $fatal(1, "nesaf_model_tb: cannot write %s", words_path);
+    end
     fork
       drive_input();
+      release_reset();
       drive_clock();
     join_none
   end

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 import bench_env
+import encoder_bench
 import model_run
 import ramp_post
 import rawfile
@@ -38,6 +39,15 @@ NGSPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|si
                            r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
 
 # sndr: 1999 cycles in 4096 samples at 125 MS/s, inside the compressed range
+GRAY_BITS = 6
+ENCODER_READ_PERIODS = 2.0
+# The encoder runs on the ramp's saved waveforms in a second, digital ngspice run. With d_cosim in
+# the transistor run, the first 150 ns at tt took 3047 time points instead of 2045 and 4.2 minutes
+# instead of 2.7, and any event-driven instance, even a lone bridge on CLK, cost as much.
+REPLAY_DECK = "ramp_encoder.sp"
+REPLAY_TOLERANCE = 1e-4
+REPLAY_BAND = (0.05, 0.95)
+
 SNDR_PERIOD = 8e-9
 SNDR_FIRST = 16e-9
 SNDR_VCM = 1.2
@@ -436,6 +446,87 @@ def clock_timing(data, ck_edges, period, threshold):
     return leading, float(np.median(ck_edges - leading))
 
 
+def waveform_corners(times, values, low, high, tolerance=REPLAY_TOLERANCE):
+    """Indices of the points that a PWL copy of a waveform keeps.
+
+    Both ends, every point between low and high, where the encoder's bridges read the wave, and
+    every point that lies off the line through its two neighbours by more than tolerance.
+    """
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    keep = np.zeros(values.size, dtype=bool)
+    keep[[0, -1]] = True
+    keep |= (values > low) & (values < high)
+    if values.size > 2:
+        span = times[2:] - times[:-2]
+        safe = np.where(span > 0, span, 1.0)
+        line = values[:-2] + (values[2:] - values[:-2]) * (times[1:-1] - times[:-2]) / safe
+        keep[1:-1] |= (span <= 0) | (np.abs(values[1:-1] - line) > tolerance)
+    return np.flatnonzero(keep)
+
+
+def pwl_source(node, times, values):
+    pairs = [f"{time:.15g} {value:.9g}" for time, value in zip(times, values)]
+    lines = [f"v{node} {node} 0 pwl("]
+    lines += ["+ " + " ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
+    return lines + ["+ )"]
+
+
+def replay_deck(data, vddd):
+    """A deck that drives the encoder's d_cosim subcircuit with the ramp's saved CLK, rst_n and TH."""
+    nodes = ["clk", "rst_n"] + [f"th{bit}" for bit in range(1, WIDTH + 1)]
+    vectors = bench_env.read_vectors(data, ["time"] + nodes)
+    times = vectors["time"]
+    lines = ["* nesaf ramp: the encoder's RTL on the transistors' CLK, rst_n and TH, through d_cosim",
+             f".param vddd={vddd:.9g}", f".include {ROOT / 'benches' / 'encoder_cosim.spice'}", ""]
+    for node in nodes:
+        kept = waveform_corners(times, vectors[node], REPLAY_BAND[0] * vddd, REPLAY_BAND[1] * vddd)
+        lines += pwl_source(node, times[kept], vectors[node][kept])
+    lines += ["", "xencoder " + " ".join(nodes + [f"d{bit}" for bit in range(GRAY_BITS)]) + " nesaf_encoder_dig",
+              ".control", f"tran 20p {times[-1]:.9g} 0 100p",
+              "write ramp_encoder.raw " + " ".join(f"d{bit}" for bit in range(GRAY_BITS)), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def replay_encoder(folder, data, vddd):
+    """Runs the encoder through d_cosim on the ramp's waveforms; returns the replay's raw data."""
+    try:
+        encoder_bench.build_cosim(folder)
+    except encoder_bench.BenchError as error:
+        raise BenchError(str(error)) from None
+    (folder / REPLAY_DECK).write_text(replay_deck(data, vddd))
+    replay = run_transistors(folder, REPLAY_DECK, "ramp_encoder.raw")
+    log = folder / (Path(REPLAY_DECK).stem + ".log")
+    problems = encoder_bench.cosim_log_problems(log.read_text(errors="replace"))
+    if problems:
+        raise BenchError(f"d_cosim: {problems[0][:200]}; see {log}")
+    return replay
+
+
+def encoder_words(data, clk_edges, period, vddd):
+    """The Gray word on D for each decision edge, read midway between D's updates.
+
+    The encoder shows a decision from 1.5 to 2.5 periods after its rising CLK edge, so the word is
+    read 2 periods after it; -1 stands for a word with a bit between the rails.
+    """
+    vectors = bench_env.read_vectors(data, ["time"] + [f"d{bit}" for bit in range(GRAY_BITS)])
+    instants = clk_edges + ENCODER_READ_PERIODS * period
+    if instants[-1] > vectors["time"][-1]:
+        raise BenchError(f"the run ends at {vectors['time'][-1]:g} s, before the last word at {instants[-1]:g} s")
+    levels = np.column_stack([encoder_bench.logic_levels(np.interp(instants, vectors["time"], vectors[f"d{bit}"]), vddd)
+                              for bit in range(GRAY_BITS)])
+    words = levels @ (1 << np.arange(GRAY_BITS))
+    words[np.any(levels < 0, axis=1)] = -1
+    return words
+
+
+def encoder_errors(codes, words):
+    """Words that differ from the Gray code of the count of ones of the same sample."""
+    codes, words = np.asarray(codes), np.asarray(words)
+    if codes.shape != words.shape:
+        raise BenchError(f"{words.size} encoder words for {codes.size} samples")
+    return int(np.count_nonzero(words != (codes ^ (codes >> 1))))
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {bench_env.format_figure(value)}", flush=True)
@@ -460,6 +551,7 @@ def ramp(arguments):
 
     deck = compose_deck("benches/ramp.sp", folder, corner["header"], corner["netlist"])
     data = run_transistors(folder, deck.name, "ramp.raw", os.environ.get("SIGNOFF_TEMP"))
+    replay = replay_encoder(folder, data, corner["vddd"])
     threshold = corner["vddd"] / 2
     figures, codes = ramp_post.measure(data, arguments.samples, arguments.start, corner["vddd"])
 
@@ -474,15 +566,20 @@ def ramp(arguments):
     # the source's differential input where the model decides
     inputs = np.interp(clk_edges + t_s, times, values)
     differences = code_differences(codes, model_codes)
+    words = encoder_words(replay, clk_edges, period, corner["vddd"])
     figures |= {
         "model_code_diff": int(differences.max()),
         "code_diff_samples": code_diff_samples(codes, model_codes, inputs, thresholds),
+        "encoder_errors": encoder_errors(codes, words),
         "clk_to_ck_ns": clk_to_ck * 1e9,
     }
     if changes.size:
         figures["t_q_ns"] = float(np.median(changes)) * 1e9
+        figures["th_late_clk_ns"] = float(changes.max()) * 1e9
+        figures["th_early_clk_ns"] = float(changes.min()) * 1e9
     note("transistor codes " + " ".join(map(str, codes)))
     note("model codes " + " ".join(map(str, model_codes)))
+    note("encoder words " + " ".join(f"{word:02d}" if word >= 0 else "xx" for word in words))
     print_figures(figures)
 
 

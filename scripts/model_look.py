@@ -5,6 +5,7 @@ import argparse
 import pathlib
 import sys
 
+import encoder_bench
 import model_run
 import sine_post
 import thermometer
@@ -31,18 +32,29 @@ def look(params, simulator, build):
     build = pathlib.Path(build)
     build.mkdir(parents=True, exist_ok=True)
 
-    ramp_codes, ramp_words = model_run.run_model(params, RAMP, simulator, build)
-    sine_codes, _ = model_run.run_model(params, SINE, simulator, build)
+    ramp_codes, ramp_words, ramp_gray = model_run.run_model(params, RAMP, simulator, build, gray=True)
+    sine_codes, _, sine_gray = model_run.run_model(params, SINE, simulator, build, gray=True)
     sndr, sfdr = sine_post.spectral_figures(sine_codes, SINE_CYCLES)
 
     figures = {
         "missing_codes": len(thermometer.missing_codes(ramp_codes)),
         "bubbles": len(thermometer.bubbles(ramp_words)),
         "nonmonotonic": len(thermometer.nonmonotonic(ramp_codes)),
+        "encoder_errors": encoder_errors(ramp_words, ramp_gray),
         "sndr_db": sndr,
         "sfdr_db": sfdr,
     }
-    return figures, ramp_codes, ramp_words, sine_codes
+    return figures, ramp_codes, ramp_words, ramp_gray, sine_codes, sine_gray
+
+
+def encoder_errors(thermometer_words, gray_words):
+    """D words that differ from the Gray code of the majority-corrected count of ones of the same decision."""
+    expected = [encoder_bench.gray(encoder_bench.majority_count(word)) for word in thermometer_words]
+    return sum(1 for want, got in zip(expected, gray_words) if want != got)
+
+
+def gray_text(words):
+    return " ".join(f"{word:06b}" for word in words)
 
 
 def main(argv=None):
@@ -53,14 +65,16 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        figures, ramp_codes, ramp_words, sine_codes = look(arguments.params, arguments.simulator, arguments.build)
+        figures, ramp_codes, ramp_words, ramp_gray, sine_codes, sine_gray = look(arguments.params, arguments.simulator, arguments.build)
     except (model_run.ModelError, sine_post.PostError, ValueError) as error:
         print(f"model_look: {error}", file=sys.stderr)
         return 1
 
     print(f"model_look: {arguments.params}, {arguments.simulator}")
     print("model_look: ramp codes " + " ".join(map(str, ramp_codes)))
+    print("model_look: ramp D " + gray_text(ramp_gray))
     print("model_look: sine codes " + " ".join(map(str, sine_codes)))
+    print("model_look: sine D " + gray_text(sine_gray))
     missing = thermometer.missing_codes(ramp_codes)
     if missing:
         print(f"model_look: missing codes {' '.join(map(str, missing))}")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs the real-number model's testbench in Icarus or Verilator and reads back its codes."""
+"""Runs the real-number model's testbench in Icarus or Verilator and reads back its codes and Gray words."""
 
 import argparse
 import math
@@ -14,10 +14,12 @@ import time
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SOURCES = (ROOT / "model" / "nesaf_model.sv", ROOT / "model" / "nesaf_model_tb.sv")
+SOURCES = (ROOT / "model" / "nesaf_model.sv", ROOT / "rtl" / "nesaf_encoder.sv", ROOT / "model" / "nesaf_adc.sv",
+           ROOT / "model" / "nesaf_model_tb.sv")
 INCLUDES = (ROOT / "model" / "nesaf_text.svh",)
 TOP = "nesaf_model_tb"
 WIDTH = 63
+BITS = 6
 SIMULATORS = ("icarus", "verilator")
 
 # Icarus prints FATAL: and ERROR:, Verilator %Fatal and %Error, with the time in brackets before them
@@ -168,8 +170,44 @@ def read_codes(path, samples):
     return np.array(edges), np.array(codes, dtype=int), np.array(words, dtype=np.int8).reshape(-1, WIDTH)
 
 
-def simulate(params, stimulus, codes, simulator="icarus", build_folder=None):
-    """Runs the testbench on files and checks its output; returns edge times, codes and words."""
+def read_words(path, samples):
+    """Edge times and D words (as integers) of a words file, one line a decision, exactly `samples` lines."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read the words {path}: {error}") from None
+    if len(lines) != samples:
+        raise ModelError(f"{path} has {len(lines)} lines, {samples} were asked for")
+
+    edges, words = [], []
+    for number, line in enumerate(lines):
+        fields = line.split()
+        try:
+            if len(fields) != 3:
+                raise ValueError("three fields expected")
+            index, edge, word = int(fields[0]), float(fields[1]), fields[2].lower()
+        except ValueError as error:
+            raise ModelError(f"{path} line {number + 1} is garbled ({error}): {line}") from None
+        if index != number:
+            raise ModelError(f"{path} line {number + 1} has index {index}")
+        if len(word) != BITS:
+            raise ModelError(f"{path} line {number + 1}: D is not {BITS} bits: {word}")
+        if set(word) & set("xz"):
+            raise ModelError(f"{path} line {number + 1}: D = {word} holds x or z at decision {index}")
+        if set(word) - {"0", "1"}:
+            raise ModelError(f"{path} line {number + 1}: D is not {BITS} bits of 0 and 1: {word}")
+        if not math.isfinite(edge) or (edges and edge <= edges[-1]):
+            raise ModelError(f"{path} line {number + 1}: edge times must rise")
+        edges.append(edge)
+        words.append(int(word, 2))
+    return np.array(edges), np.array(words, dtype=int)
+
+
+def simulate(params, stimulus, codes, simulator="icarus", build_folder=None, words=None):
+    """Runs the testbench on files and checks its output; returns edge times, codes and thermometer words.
+
+    With `words`, the converter's D words are written there too, for read_words.
+    """
     samples = stimulus_samples(stimulus)
     for name, path in (("parameter", params), ("stimulus", stimulus)):
         if not pathlib.Path(path).is_file():
@@ -181,6 +219,10 @@ def simulate(params, stimulus, codes, simulator="icarus", build_folder=None):
         codes.unlink(missing_ok=True)
         command += [f"+params={pathlib.Path(params).resolve()}", f"+stimulus={pathlib.Path(stimulus).resolve()}",
                     f"+codes={codes}"]
+        if words is not None:
+            words = pathlib.Path(words).resolve()
+            words.unlink(missing_ok=True)
+            command.append(f"+words={words}")
         start = time.monotonic()
         result = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True)
         seconds = time.monotonic() - start
@@ -192,15 +234,23 @@ def simulate(params, stimulus, codes, simulator="icarus", build_folder=None):
     return read_codes(codes, samples)
 
 
-def run_model(params, stimulus, simulator="icarus", build=None):
-    """Codes and thermometer words of one run; `stimulus` is a file or a dict for write_stimulus."""
+def run_model(params, stimulus, simulator="icarus", build=None, gray=False):
+    """Codes and thermometer words of one run; `stimulus` is a file or a dict for write_stimulus.
+
+    With `gray`, the converter's D words of the same decisions come third.
+    """
     with tempfile.TemporaryDirectory() as scratch:
         if isinstance(stimulus, dict):
             path = pathlib.Path(scratch) / "model.stim"
             write_stimulus(path, stimulus)
             stimulus = path
-        _, codes, words = simulate(params, stimulus, pathlib.Path(scratch) / "codes.txt", simulator, build)
-    return codes, words
+        words_path = pathlib.Path(scratch) / "words.txt" if gray else None
+        _, codes, words = simulate(params, stimulus, pathlib.Path(scratch) / "codes.txt", simulator, build,
+                                   words_path)
+        if not gray:
+            return codes, words
+        _, d_words = read_words(words_path, len(codes))
+    return codes, words, d_words
 
 
 def main(argv=None):
@@ -208,13 +258,16 @@ def main(argv=None):
     parser.add_argument("--params", required=True, help="parameter file")
     parser.add_argument("--stimulus", required=True, help="stimulus file")
     parser.add_argument("--codes", required=True, help="output, one line a rising CLK edge")
+    parser.add_argument("--words", help="output, the D word of each decision")
     parser.add_argument("--simulator", choices=SIMULATORS, default="icarus")
     parser.add_argument("--build", help="folder for the compiled testbench (default a temporary one)")
     arguments = parser.parse_args(argv)
 
     try:
         _, codes, _ = simulate(arguments.params, arguments.stimulus, arguments.codes, arguments.simulator,
-                               arguments.build)
+                               arguments.build, arguments.words)
+        if arguments.words:
+            read_words(arguments.words, len(codes))
     except ModelError as error:
         print(f"model_run: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the offset bench: the threshold found by the deck's bisection."""
+"""Post script of the offset bench: the threshold found by the deck's search."""
 
 import argparse
 import math
@@ -8,6 +8,9 @@ import re
 import sys
 
 STEP_LINE = re.compile(r"^bisect\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+# the deck's grid: 64 cells over +-3 mV
+CELL = 6e-3 / 64
 
 
 class PostError(Exception):
@@ -35,38 +38,38 @@ def parse(lines):
     return steps
 
 
-def bisect(steps):
-    """Check the steps and return the final bracket (low, high): 0 decided at low, 1 at high."""
-    if len(steps) < 3:
-        raise PostError(f"{len(steps)} bisection steps in the log, at least 3 are needed")
+def bracket(steps, cell=CELL):
+    """Check the decisions and return the tightest bracket (low, high): 0 decided at low, 1 at high."""
+    if not steps:
+        raise PostError("no search steps in the log")
     numbers = [step for step, _, _ in steps]
-    if numbers != list(range(numbers[0], numbers[0] + len(numbers))):
-        raise PostError(f"the steps are not numbered consecutively: {numbers}")
+    if numbers != list(range(len(numbers))):
+        raise PostError(f"the steps are not numbered 0, 1, 2 and so on: {numbers}")
 
-    # the first two steps are the bracket's ends
-    (_, first, first_decision), (_, second, second_decision) = steps[:2]
-    if first_decision == second_decision:
-        raise PostError(f"the first two steps both decide {first_decision}, so they bracket no threshold")
-    low, high = (first, second) if first_decision == 0 else (second, first)
+    inputs = [vin for _, vin, _ in steps]
+    # ngspice echoes six significant digits
+    for index, vin in enumerate(inputs):
+        if any(abs(vin - other) < 1e-3 * cell for other in inputs[:index]):
+            raise PostError(f"step {numbers[index]} tests {vin:g} V again")
+
+    zeros = [vin for _, vin, decision in steps if decision == 0]
+    ones = [vin for _, vin, decision in steps if decision == 1]
+    if not zeros or not ones:
+        seen = "1" if ones else "0"
+        raise PostError(f"every step decides {seen}, so the search brackets no threshold")
+    low, high = max(zeros), min(ones)
     if not low < high:
         raise PostError(f"decision 1 at {high:g} V is not above decision 0 at {low:g} V")
-
-    for step, vin, decision in steps[2:]:
-        middle = 0.5 * (low + high)
-        # ngspice echoes six significant digits
-        if abs(vin - middle) > 0.01 * (high - low) + 1e-5 * abs(middle):
-            raise PostError(f"step {step} tests {vin:g} V, not the bracket's midpoint {middle:g} V")
-        if decision == 1:
-            high = vin
-        else:
-            low = vin
+    if high - low > cell * (1 + 1e-3):
+        raise PostError(f"the search ends on a {(high - low) * 1e3:g} mV bracket, wider than {cell * 1e3:g} mV")
     return low, high
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Offset from the offset bench's bisection.")
+    parser = argparse.ArgumentParser(description="Offset from the offset bench's search.")
     parser.add_argument("--log", help="run log (default $SIGNOFF_DIR/run.log)")
     parser.add_argument("--nominal", type=float, default=0.0, help="nominal threshold (V)")
+    parser.add_argument("--cell", type=float, default=CELL, help="widest final bracket allowed (V)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -81,7 +84,7 @@ def main(argv=None):
                 lines = stream.read().splitlines()
         except OSError as error:
             raise PostError(f"{path}: cannot read ({error.strerror})") from None
-        low, high = bisect(parse(lines))
+        low, high = bracket(parse(lines), arguments.cell)
     except PostError as error:
         print(f"offset_post: {error}", file=sys.stderr)
         return 1

@@ -348,3 +348,34 @@ def test_command_outside_signoff_fails():
         assert result.returncode != 0
         assert "SIGNOFF_DIR" in result.stderr
         assert " = " not in result.stdout
+
+
+# the encoder's replay
+
+def test_waveform_corners_keep_edges_and_drop_flat_runs():
+    times = np.arange(11) * 1e-10
+    values = np.array([0, 0, 0, 0, 0.5, 1.0, 1.5, 1.8, 1.8, 1.8, 1.8])
+    kept = command_bench.waveform_corners(times, values, 0.09, 1.71)
+    assert list(kept) == [0, 3, 4, 5, 6, 7, 10]
+    rebuilt = np.interp(times, times[kept], values[kept])
+    assert np.max(np.abs(rebuilt - values)) < command_bench.REPLAY_TOLERANCE
+
+
+def test_replay_deck_drives_every_port():
+    times = np.linspace(0.0, 4e-9, 41)
+    data = {"time": times, "clk": np.where(times > 1e-9, 1.8, 0.0), "rst_n": np.full(41, 1.8)}
+    data |= {f"th{bit}": np.zeros(41) for bit in range(1, 64)}
+    deck = command_bench.replay_deck(data, 1.8)
+    sources = [line.split()[0] for line in deck.splitlines() if line.startswith("v")]
+    assert sources == ["vclk", "vrst_n"] + [f"vth{bit}" for bit in range(1, 64)]
+    instance = next(line for line in deck.splitlines() if line.startswith("xencoder"))
+    assert instance.split()[1:3] == ["clk", "rst_n"]
+    assert instance.split()[-7:] == ["d0", "d1", "d2", "d3", "d4", "d5", "nesaf_encoder_dig"]
+    assert "tran 20p 4e-09 0 100p" in deck
+
+
+def test_replay_deck_needs_rst_n():
+    times = np.linspace(0.0, 4e-9, 5)
+    data = {"time": times, "clk": np.zeros(5)} | {f"th{bit}": np.zeros(5) for bit in range(1, 64)}
+    with pytest.raises(bench_env.BenchEnvError):
+        command_bench.replay_deck(data, 1.8)

@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import offset_post  # noqa: E402
 
-LOG = ROOT / "tests" / "cases" / "offset_bisect.log"
+LOG = ROOT / "tests" / "cases" / "offset_search.log"
+CELL = 6e-3 / 64
 
 
 def run(arguments=(), folder=None):
@@ -26,17 +27,40 @@ def run(arguments=(), folder=None):
     return result, figures
 
 
-def bisection_log(threshold, low=-0.05, high=0.05, steps=10):
-    """Lines of an ideal bisection about threshold, as the offset deck prints them."""
-    lines = [f"bisect 1 {low:g} 0", f"bisect 2 {high:g} 1"]
-    for step in range(3, steps + 1):
-        middle = 0.5 * (low + high)
-        decision = int(middle > threshold)
-        lines.append(f"bisect {step} {middle:.9g} {decision}")
-        if decision:
-            high = middle
+def search_log(threshold, centre=0.0):
+    """Lines of the offset deck's search about centre, for a comparator that trips above threshold."""
+    lines = []
+    low, high, low_known, high_known = 16, 48, False, False
+    while len(lines) < 16:
+        if high - low > 1:
+            index = (low + high) // 2
+        elif not low_known:
+            index = low
+        elif not high_known:
+            index = high
         else:
-            low = middle
+            break
+        vin = centre + (index - 32) * CELL
+        decision = int(vin > threshold)
+        lines.append(f"bisect {len(lines)} {vin:.6g} {decision}")
+        if index == low:
+            if decision:
+                if low == 0:
+                    break
+                high, high_known, low, low_known = low, True, low - 16, False
+            else:
+                low_known = True
+        elif index == high:
+            if not decision:
+                if high == 64:
+                    break
+                low, low_known, high, high_known = high, True, high + 16, False
+            else:
+                high_known = True
+        elif decision:
+            high, high_known = index, True
+        else:
+            low, low_known = index, True
     return lines
 
 
@@ -48,43 +72,48 @@ def write_log(tmp_path, lines):
 
 
 def test_ngspice_log():
-    # the deck's comparator trips at 3.3 mV; ten steps from +-50 mV end on [3.125, 3.51562] mV
+    # the deck's comparator trips at 2.7 mV, 1.7 mV above the crossing, so the search moves out once
     result, figures = run(("--log", str(LOG)))
     assert result.returncode == 0, result.stderr
-    assert figures["offset_mv"] == pytest.approx(3.32031, abs=1e-4)
-    assert figures["bracket_mv"] == pytest.approx(0.390625, abs=1e-4)
+    assert figures["offset_mv"] == pytest.approx(2.734375, abs=1e-5)
+    assert figures["bracket_mv"] == pytest.approx(CELL * 1e3, abs=1e-5)
 
 
 def test_nominal_is_subtracted():
     result, figures = run(("--log", str(LOG), "--nominal", "0.001"))
-    assert figures["offset_mv"] == pytest.approx(2.32031, abs=1e-4)
-
-
-@pytest.mark.parametrize("threshold", [-0.0071, 0.0123])
-def test_sign_of_offset(tmp_path, threshold):
-    result, figures = run(folder=write_log(tmp_path, bisection_log(threshold, steps=14)))
     assert result.returncode == 0, result.stderr
-    bracket = 100 / 2 ** 12
-    assert figures["bracket_mv"] == pytest.approx(bracket, rel=1e-5)
-    assert figures["offset_mv"] == pytest.approx(threshold * 1e3, abs=bracket / 2)
+    assert figures["offset_mv"] == pytest.approx(1.734375, abs=1e-5)
 
 
-def test_high_end_first(tmp_path):
-    lines = bisection_log(0.0033)
-    lines[0], lines[1] = lines[1].replace("bisect 2", "bisect 1"), lines[0].replace("bisect 1", "bisect 2")
+@pytest.mark.parametrize("threshold", [-2.96e-3, -2.0e-3, -1.45e-3, -0.31e-3, 0.02e-3, 1.1e-3, 1.47e-3, 2.5e-3, 2.99e-3])
+def test_threshold_is_found(tmp_path, threshold):
+    centre = -1.2e-3
+    lines = search_log(centre + threshold, centre)
     result, figures = run(folder=write_log(tmp_path, lines))
     assert result.returncode == 0, result.stderr
-    assert figures["offset_mv"] == pytest.approx(3.32031, abs=1e-4)
+    assert figures["bracket_mv"] == pytest.approx(CELL * 1e3, rel=1e-4)
+    assert figures["offset_mv"] == pytest.approx((centre + threshold) * 1e3, abs=CELL * 1e3 / 2 + 1e-6)
+
+
+def test_typical_search_is_five_steps():
+    assert len(search_log(0.3e-3)) == 5
 
 
 def test_exponent_format_accepted():
-    lines = ["bisect 1.000000e+00 -5.000000e-02 0.000000e+00", "bisect 2 5.000000e-02 1.000000e+00",
-             "bisect 3 0.000000e+00 1"]
-    assert offset_post.bisect(offset_post.parse(lines)) == (-0.05, 0.0)
+    lines = ["bisect 0.000000e+00 -1.000000e-03 0.000000e+00", "bisect 1 -9.0625E-04 1.000000e+00"]
+    assert offset_post.bracket(offset_post.parse(lines)) == (-1e-3, -9.0625e-4)
+
+
+@pytest.mark.parametrize("threshold, seen", [(3.2e-3, "0"), (-3.2e-3, "1")])
+def test_threshold_outside_the_grid_fails(tmp_path, threshold, seen):
+    lines = search_log(threshold)
+    result, figures = run(folder=write_log(tmp_path, lines))
+    assert result.returncode != 0 and figures == {}
+    assert f"every step decides {seen}" in result.stderr
 
 
 def broken(change):
-    lines = bisection_log(0.0033)
+    lines = search_log(0.4e-3)
     change(lines)
     return lines
 
@@ -98,19 +127,17 @@ def flip(index):
 
 
 @pytest.mark.parametrize("lines, message", [
-    (broken(flip(5)), "midpoint"),
-    (broken(flip(8)), "midpoint"),
-    (broken(flip(1)), "both decide"),
-    (broken(flip(0)), "both decide"),
-    (broken(lambda lines: lines.__delitem__(4)), "consecutively"),
-    (broken(lambda lines: lines.__setitem__(3, "bisect 4 0.02")), "not 'bisect"),
-    (broken(lambda lines: lines.__setitem__(3, "bisect 4 0.025 2")), "bad step"),
-    (broken(lambda lines: lines.__setitem__(3, "bisect 4 nan 1")), "bad step"),
-    (broken(lambda lines: lines.__setitem__(3, "bisect 4 0.03 1")), "midpoint"),
-    (broken(lambda lines: lines.extend(bisection_log(0.0033)[:3])), "consecutively"),
-    (["bisect 1 0.05 0", "bisect 2 -0.05 1", "bisect 3 0 1"], "not above"),
-    (["bisect 1 -0.05 0", "bisect 2 0.05 1"], "at least 3"),
-    ([], "at least 3"),
+    (broken(flip(1)), "not above"),
+    (broken(lambda lines: lines.pop()), "wider than"),
+    (broken(lambda lines: lines.__delitem__(2)), "numbered"),
+    (broken(lambda lines: lines.append(f"bisect {len(lines)} " + " ".join(lines[2].split()[2:]))), "again"),
+    (broken(lambda lines: lines.__setitem__(3, "bisect 3 0.02")), "not 'bisect"),
+    (broken(lambda lines: lines.__setitem__(3, "bisect 3 0.025 2")), "bad step"),
+    (broken(lambda lines: lines.__setitem__(3, "bisect 3 nan 1")), "bad step"),
+    (broken(lambda lines: lines.__setitem__(3, "bisect 3.5 0.025 1")), "bad step"),
+    (["bisect 0 0.001 0", "bisect 1 0.0009 1"], "not above"),
+    (["bisect 0 0 0"], "every step decides 0"),
+    ([], "no search steps"),
 ])
 def test_inconsistent_steps_fail(tmp_path, lines, message):
     result, figures = run(folder=write_log(tmp_path, lines))
@@ -119,9 +146,17 @@ def test_inconsistent_steps_fail(tmp_path, lines, message):
     assert message in result.stderr
 
 
+def test_wider_cell_can_be_allowed(tmp_path):
+    lines = ["bisect 0 0.001 0", "bisect 1 0.002 1"]
+    result, figures = run(("--cell", "1e-3"), folder=write_log(tmp_path, lines))
+    assert result.returncode == 0, result.stderr
+    assert figures["offset_mv"] == pytest.approx(1.5)
+
+
 def test_missing_log_fails(tmp_path):
     result, figures = run(folder=tmp_path)
     assert result.returncode != 0 and figures == {}
+    assert "cannot read" in result.stderr
     result, figures = run()
     assert result.returncode != 0 and figures == {}
     assert "SIGNOFF_DIR" in result.stderr

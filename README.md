@@ -89,6 +89,49 @@ the comparators' offsets. Near Nyquist it shows the threshold that the transisto
 committed `tests/cases/model_tt.params` comes from the script at tt without mismatch and serves
 `make model` and the benches that have no corner.
 
+## The logic
+
+`rtl/nesaf_encoder.sv` turns the comparators' thermometer word into a 6-bit Gray code on
+sky130_fd_sc_hd. TH[63:1] is taken on the falling CLK edge, half a period after the comparators
+decide. Three-input majority over each bit and its two neighbours, with TH_0 = 1 and TH_64 = 0,
+removes a single bubble, and the one edge left in the corrected word gives the code. Its Gray word
+is held on the rising edge and appears on D at the next falling edge, so D shows the decision of
+rising edge n from 12 ns to 20 ns after that edge (1.5 to 2.5 periods).
+
+| Port | Direction | Description |
+|---|---|---|
+| `clk` | in | CLK, the core's own clock pin |
+| `rst_n` | in | asynchronous reset, active low; D reads 000000 while it is asserted |
+| `th[63:1]` | in | TH1 to TH63 from the core |
+| `d[5:0]` | out | Gray code of the corrected count of ones, d[5] the most significant bit |
+
+Two bubbles side by side are not corrected by a three-input vote. The encoder bench forces 119
+such words and prints how many come out wrong (double_bubble_errors, 89), and no row gates on it.
+The ramp sees no bubble at any corner.
+
+`model/nesaf_adc.sv` joins the model and the encoder into the view that a chip's simulation
+instantiates: real `VINP` and `VINN`, `CLK`, `rst_n` in, `D[5:0]` out. `make model` prints its D
+words on the ramp and the sine.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| `encoder` | `model/nesaf_adc_tb.sv` in Icarus around `nesaf_adc` with `tests/cases/model_tt.params`: a 256-cycle ramp over all 64 codes, one bubble forced at each of 62 positions four times, six CLK falls through 45 ps of x, and a reset check, each against Gray words written from the equations; then `benches/encoder_cosim.sp`, 72 known TH words through the d_cosim wrapper | failures, reset_unknowns, cosim_failures, double_bubble_errors |
+| `ramp` | the encoder's RTL on the transistors' CLK, rst_n and TH through ngspice's d_cosim with Icarus (`rtl/nesaf_encoder_cosim.sv`, no port wider than 32 bits, every bridge at vddd/2 with 1 ps delays), in a second ngspice run that replays the waveforms saved by the transistor run; each of the 128 words is read two periods after its rising CLK edge | encoder_errors, th_early_clk_ns, th_late_clk_ns |
+| `flow` | `flow/run_flow.py`: the stock OpenROAD flow on sky130hd with `flow/config.mk` and `flow/nesaf_encoder.sdc`, timed at the slow (ss, 100 C, 1.60 V), cold (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) views with a 5 % derate, then the encoder bench's ramp, bubble and reset cases on the routed 6_final.v with the kit's functional cell models | violations, setup_slack_ns, hold_slack_ns, cells, area_um2, gate_failures, gate_unknowns, th_load_mismatches |
+
+The constraints take CLK at 125 MHz and TH as launched by its rising edge, at most 1.8 ns and at
+least 0.35 ns after it, the window that the ramp's rows hold the transistors to. D is taken by the
+chip's logic on the rising edge with 2 ns of output delay. The kit's slow views are at 1.60 V,
+below the core's 1.7 V, and at that supply the cold one is slower than the hot one on the D
+outputs, so the flow repairs and times both. The flow puts one `sky130_fd_sc_hd__clkdlybuf4s15_1`
+on every TH port, and the ramp, sine and tap decks load TH with that cell (`benches/th_load.spice`),
+which the flow bench checks on its routed netlist (th_load_mismatches). The encoder draws nothing
+from the core beyond these buffers, so the ramp replays its saved waveforms into d_cosim after the
+transistor run: inside the transistor run, d_cosim added about half as many time steps again
+(`doc/failures.md`).
+On the routed netlist the kit's flip-flop models go to x on a clock that passes through x, so the
+six x-edge words are printed apart there (gate_x_edge_failures) and gate nothing.
+
 ## Results
 
 Every figure below comes from the whole CI run (`.ci/run` in a fresh clone with an empty HOME) of
@@ -255,14 +298,14 @@ the chain bench instantiates the chain's blocks itself.
 ## Building and testing
 
 The project needs the `signoff` command, the project's sign-off, installed on this machine with
-ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator and the sky130A PDK under
-`$PDK_ROOT`. Only a `signoff run` whose last line reads
+ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. Only a `signoff run` whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem cells into `build/netlist`, draws the first array and runs the typical ramp with the model beside the transistors (about half an hour), printing its figures; it exits 0 when the converter does its job |
-| `make model` | the model alone, on its ramp and its 60.5 MHz sine at typical from the committed `tests/cases/model_tt.params`, in seconds: the quick look to take first |
+| `make model` | the model with the encoder, on its ramp and its 60.5 MHz sine at typical from the committed `tests/cases/model_tt.params`, printing codes, D words, SNDR and SFDR in seconds: the quick look to take first |
 | `make layout` | draws the first preamplifier array with Magic into `build/layout/nesaf_pre1_array.gds` |
 | `make test` | builds the netlists and the layout, runs the pytest tests, then `signoff run` on every configuration in `signoff/`: `signoff/nesaf.toml` with at most seven runs at once (about 17 GB, see the Makefile), the first array's two configurations beside it two runs at a time |
 | `make pictures` | draws the layout pictures in `doc/` from the GDS |
@@ -280,8 +323,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 | `spice/` | `nesaf_pre1_array.spice` and `nesaf_core.spice` |
 | `layout/` | `nesaf_pre1_array.tcl`, the Magic script that draws the first preamplifier array from the PDK's device generators |
 | `benches/` | ngspice decks: ramp, sine, offset, chain, tap, replica, the comparator's own bench, `pre1_offset` and `rails` for the first array alone (with their shared `pre1_fixture.spice`), and in `benches/model/` the block runs that give the model its parameters |
-| `model/` | `nesaf_model.sv`, the real-number model, and its testbench |
-| `scripts/` | the command benches (`command_bench.py`: ramp, sine and sndr), the block runs (`block_runs.py`), the model's runner (`model_run.py`, Icarus or Verilator) and quick look (`model_look.py`), measurement code (ramp, sine and offset post-processing), the offset budget, netlist generators, the layout picture (`layout_png.py`) |
+| `model/` | `nesaf_model.sv`, the real-number model, `nesaf_adc.sv`, the model with the encoder, and their testbenches |
+| `rtl/` | `nesaf_encoder.sv`, the thermometer-to-Gray encoder, and `nesaf_encoder_cosim.sv`, its wrapper for d_cosim |
+| `flow/` | the encoder's ORFS configuration, constraints, timing script and `run_flow.py`, the flow bench |
+| `scripts/` | the command benches (`command_bench.py`: ramp, sine and sndr; `encoder_bench.py`), the block runs (`block_runs.py`), the model's runner (`model_run.py`, Icarus or Verilator) and quick look (`model_look.py`), measurement code (ramp, sine and offset post-processing), the offset budget, netlist generators, the layout picture (`layout_png.py`) |
 | `crossings/` | `crossings.toml`, the configuration of `make crossings` |
 | `tests/` | pytest tests of the scripts; inputs in `tests/cases`, planted faults in `tests/faults` |
 | `doc/` | `design_review.rst`, `failures.md`, `crossings.md`, pictures of the first array's layout |

@@ -405,3 +405,25 @@ reads the first two steps as the ends of the bracket, and at ff_hot sample 1 the
 steps both decided 0 (at tt the two samples of a `signoff sim` had happened to pass). The bench
 simulates the ends again; it keeps the DC sweep in ngbehavior=a, which gave the same decisions and
 figures on tt sample 1 in 45.5 s instead of 53.8 s.
+
+## The encoder's Gray register took a CLK fall through x twice
+
+The first encoder registered TH and then the Gray word on two falling edges in a row. A CLK fall
+that reaches Icarus as 1, x, 0 is two negedges, so the second register loaded the word of the TH
+just captured and the word came out a period early. The encoder bench's x-edge case caught it: one
+of the six x-edge words was wrong (rerun on a scratch copy with the Gray word loaded straight from
+the falling edge). The word is now held on the rising edge between the two falling-edge registers,
+so a doubled falling edge loads each register with the value it already holds. The latency stays
+1.5 periods.
+
+## d_cosim in the transistor ramp cost half as many time steps again
+
+With the encoder's d_cosim subcircuit inside the transistor ramp, the ramp at tt took 31.5
+minutes, of which 27.5 went to the transistors (`signoff sim` at tt on an idle machine). Runs of
+the first 150 ns of the same deck showed why: 2045 time points and 2.7 minutes without any
+event-driven instance, and 2982 to 3047 points and 3.8 to 4.2 minutes with the encoder, with its
+outputs left digital, with a lone adc_bridge on CLK, or with a digital clock source whose edges
+fell on the pulse source's own breakpoints. The encoder does not load the core beyond its port
+buffers, which the deck keeps, so the ramp now saves CLK, rst_n and TH and replays them into the
+same d_cosim subcircuit in a second ngspice run of about 20 s. On the tt ramp above, the 128
+words of the replay equal those of d_cosim inside the transistor run.
