@@ -298,5 +298,12 @@ the tools fail without a word. Each has a bench that would fail on it.
    * - R31. CI took 119.7 minutes on another host of the same kind against 64.5 here, 19 s under
        the hard limit, before the logic was added.
      - serious
-     - CI_FIX_TEXT
+     - The encoder's 63 flip-flops on TH gave way to the routed encoder's port buffers, the load
+       that the encoder really puts there. The ramp runs d_cosim in a second, digital run on its
+       saved waveforms, because inside the transistor run it added about half as many time steps
+       again. The offset bench searches a grid from its middle out, five transients a sample
+       instead of eight, with the same offsets on twelve samples. The sine has a configuration of
+       its own that starts with the ramps, and the first array's configurations run beside it one
+       run at a time. ``.ci/run`` of commit dedd2cb took 47.5 minutes here, with 18,271 MiB at
+       most in use.
      - The README's CI time and its parts.

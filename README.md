@@ -135,8 +135,8 @@ six x-edge words are printed apart there (gate_x_edge_failures) and gate nothing
 ## Results
 
 Every figure below comes from the whole CI run (`.ci/run` in a fresh clone with an empty HOME) of
-commit 46a5b17, which ended SIGNOFF OPEN on `signoff/nesaf.toml` with the encoder, the flow and
-the row sine_excess_agreement open, and SIGNOFF PASS on both configurations of the first array. The
+commit dedd2cb, which ended SIGNOFF PASS on `signoff/nesaf.toml` and on both configurations of the
+first array, and SIGNOFF OPEN on `signoff/nesaf_sine.toml` with the row sine_excess_agreement open. The
 first preamplifier array is extracted from its layout, and every other block is its schematic with
 junction areas and estimated wire loads. The model's figures come from the model, with parameters
 from block runs of the same cells at the same corner and sample.
@@ -144,9 +144,12 @@ from block runs of the same cells at the same corner and sample.
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | missing codes, bubbles, falls on the 128-cycle ramp | 0 each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| latest TH change after CK (ns) | at most 1.5 | 0.45 | 0.64 | 0.68 | 0.67 |
+| latest TH change after CK (ns) | at most 1.5 | 0.46 | 0.65 | 0.68 | 0.67 |
 | earliest TH change after CK (ns) | at least 0.2 | 0.34 | 0.47 | 0.47 | 0.28 |
-| offset sigma, 30 samples (mV) | at most 4 | 2.71 | 2.80 | 2.52 | 2.92 |
+| latest TH change after CLK at the core's pin (ns) | at most 1.8 | 0.67 | 0.93 | 0.95 | 0.86 |
+| earliest TH change after CLK at the core's pin (ns) | at least 0.35 | 0.56 | 0.75 | 0.74 | 0.46 |
+| Gray words from d_cosim on the ramp that differ from the count of ones | 0 | 0 | 0 | 0 | 0 |
+| offset sigma, 30 samples (mV) | at most 4 | 2.71 | 2.80 | 2.51 | 2.92 |
 | first stage part, sigma1 (mV) | 3.46 (stretch) | 1.92 | 1.91 | 1.91 | 1.92 |
 | second stage part, sigma2 / A1 (mV) | 1.73 (stretch) | 1.49 | 1.57 | 1.27 | 1.70 |
 | comparator part, sigma_c / (A1 A2) (mV) | 1.0 (stretch) | 0.52 | 0.58 | 0.38 | 0.67 |
@@ -188,52 +191,71 @@ phase. It reads 2.61 dB at tt against 2.17 dB with the delay fitted to the codes
 The model's excess error lies 0.027 LSB² above the transistors' at tt and 0.021 LSB² below them at
 ss_hot. At tt four near-quarter-scale samples sit within 0.02 LSB of the model's thresholds and the
 transistors decide them as if 1 to 2 ps later (`doc/failures.md`); that row is pending after three
-recorded attempts, with these figures as its best. Power at tt over the ramp is 28.1 mW in all (row: at most 50 mW):
+recorded attempts, with these figures as its best. Power at tt over the ramp is 27.9 mW in all (row: at most 50 mW):
 
 | Block | Budget | tt |
 |---|---|---|
 | first array, VDD1 | 16 mW | 16.6 mW (over) |
 | second stage, replica and bias, VDD2 | 6 mW | 9.97 mW (over) |
-| comparators and clock, VDDD | 2 mW | 1.26 mW |
+| comparators and clock, VDDD | 2 mW | 1.12 mW |
 | ladder, from VRT and VRB | 1 mW | 0.042 mW |
 
 The first array and the second stage both draw their current from the V/R loop, whose current
 rose by 14 % when the loads went from 8 to 7 kohm for the chain's bandwidth with the drawn array.
-The comparator takes 171 fJ a decision at tt. Every row not met, and every part not built, is in
+VDDD carries the comparators, the clock driver and the encoder's 63 input buffers, which the
+ramp loads TH with. The comparator takes 171 fJ a decision at tt. Every row not met, and every part not built, is in
 `signoff/pending`, which CI prints.
+
+The logic, from the same run:
+
+| Row | Limit | Result |
+|---|---|---|
+| encoder bench: wrong Gray words of 510 (ramp, single bubbles, CLK falls through x) | 0 | 0 |
+| encoder bench: unknown output bits after reset | 0 | 0 |
+| d_cosim deck: wrong words of 72 known TH words | 0 | 0 |
+| double bubbles left wrong, of 119 (listed, no row) | | 89 |
+| routed encoder: DRC and antenna violations | 0 | 0 |
+| worst setup slack, slow, cold and fast views, 5 % derate (ns) | at least 0 | 0.063 (cold, D output) |
+| worst hold slack (ns) | at least 0 | 0.282 (fast) |
+| cells and area (um²) | | 524, 4942 |
+| routed netlist: wrong Gray words and unknown bits, kit cell models | 0 each | 0, 0 |
+| TH ports not loaded by the decks' buffer | 0 | 0 |
+
+On the routed netlist two of the six x-edge words came out wrong and ten bits unknown, because the
+kit's flip-flop models go to x on a clock through x; the RTL gets all six right.
 
 ### Run times and memory
 
-Each bench's time for one run in the CI run of commit 46a5b17 (`.ci/run` in a fresh clone with an
+Each bench's time for one run in the CI run of commit dedd2cb (`.ci/run` in a fresh clone with an
 empty HOME, 8 cores), read from the times of each run's files, and the peak memory of its largest
 process. The ramp, sine and sndr benches log the peak of each program that they start; for the
-others it was read with GNU `time -v` around one `signoff sim` of the same commit at tt (offset
-with two samples).
+others it was read with GNU `time -v` around one `signoff sim` at tt of the same benches (offset
+with two samples, flow and encoder once).
 
 | Bench | Minutes a run | CPU minutes in CI | Peak memory (MiB) |
 |---|---|---|---|
-| ramp (block runs, model, transistors) | 30.3 to 31.5 (5.2 to 5.3, 0.1, 25.0 to 26.2) | 124 | 3219 |
-| offset, one sample | 0.7 to 1.4 | 124 | 1084 |
-| sine (block runs, model, transistors) | 18.7 to 20.5 (4.3 to 4.5, 0.05, 14.4 to 15.9) | 39 | 3204 |
-| sndr, one sample (block runs, model) | 6.1 to 6.9 (4.6 to 5.3, 1.4 to 1.6) | 33 | 1553 |
-| tap | 5.1 to 5.3 | 21 | 3195 |
-| comp | 2.5 to 3.2 | 12 | 1232 |
-| replica | 1.3 to 1.6 | 6 | 1205 |
-| chain | 0.7 to 0.9 | 3 | 1565 |
+| ramp (block runs, model, transistors, encoder replay) | 24.5 to 24.8 (4.7 to 4.8, 0.1, 19.5 to 20.0, 0.1) | 98.5 | 2754 |
+| offset, one sample | 0.5 to 1.2 | 75.4 | 1084 |
+| sine (block runs, model, transistors) | 18.7 (4.7 to 4.8, 0.03, 13.8 to 13.9) | 37.4 | 2738 |
+| sndr, one sample (block runs, model) | 6.1 to 6.8 (4.8 to 5.4, 1.2 to 1.4) | 32.0 | 1553 |
+| tap | 4.3 to 4.9 | 18.6 | 2729 |
+| comp | 3.9 to 4.1 | 16.2 | 1232 |
+| replica | 1.4 to 1.6 | 5.9 | 1205 |
+| chain | 1.0 to 1.1 | 4.1 | 1565 |
+| flow (ORFS on two cores, three timing sessions, gate-level bench) | 1.9 | 3.8 | 681 |
+| encoder | 0.03 | 0.03 | 102 |
 
-`signoff run signoff/nesaf.toml` ran seven runs at a time and took 61.4 minutes for its rows and
-1.9 for the two circuit faults, which rerun chain_gain and chain_bw at every corner. Before it, 1.2
-minutes went to the installs, the netlists, the layout and the pytest tests, so the whole CI run
-took 64.5 minutes (64 min 29 s by `time`), within the 75 minutes that we allow. Beside the main
-run, `signoff run signoff/pre1_array.toml` took 8.9 minutes (DRC, LVS and extraction, 120
-first-array samples, the layout fault) and `signoff/pre1_rails.toml` 4.1, both ending within the
-first 14 minutes. The runs start in the order of the rows, the locked ones first: the four ramps
-started beside three offset samples and ended 31 minutes in; the chain, tap, replica and sndr runs
-followed the last offsets, and the two sines started 40 minutes in, as the taps ended, and ended
-last, 59 and 61 minutes in. The largest memory in use, sampled every 15 s with `free`, was 19,398
-MiB of 24,103. Seven whole-core transients at once would hold about 22,500 MiB, which the row
-order does not start together. The block runs add about 5.2 minutes to each ramp and 4.4 to each
-sine.
+The whole CI run took 47.5 minutes (2852 s by the shell's clock). Its parts, one after the other:
+45 s for the installs, the netlists, the layout and the pytest tests, then 46.8 minutes of
+`signoff run signoff/nesaf.toml` at six runs at a time (44.4 for its rows, 2.5 for the three
+faults, which rerun chain_gain and chain_bw at every corner and the encoder bench). Beside it
+`signoff/nesaf_sine.toml` ran its two sines one after the other and ended 38.4 minutes in, and the
+first array's configurations ran one run at a time and ended 14.2 (`signoff/pre1_array.toml`) and
+20.0 minutes in (`signoff/pre1_rails.toml`). In the main run the four ramps started beside two
+offset samples and ended 24.8 minutes in, the last offset 29.3 minutes in, and the taps, sndr,
+flow and comparator runs followed, the comparators last (36.5 to 44.0 minutes). The largest memory
+in use, sampled every 15 s with `free`, was 18,271 MiB of 24,101, 19 minutes in, with the four
+ramps, a sine, two offset samples and a first-array run in memory.
 
 ## First array layout
 
@@ -304,16 +326,18 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem cells into `build/netlist`, draws the first array and runs the typical ramp with the model beside the transistors (about half an hour), printing its figures; it exits 0 when the converter does its job |
+| `make` | netlists the xschem cells into `build/netlist`, draws the first array and runs the typical ramp with the model beside the transistors (about 23 minutes on an idle machine), printing its figures; it exits 0 when the converter does its job |
 | `make model` | the model with the encoder, on its ramp and its 60.5 MHz sine at typical from the committed `tests/cases/model_tt.params`, printing codes, D words, SNDR and SFDR in seconds: the quick look to take first |
 | `make layout` | draws the first preamplifier array with Magic into `build/layout/nesaf_pre1_array.gds` |
-| `make test` | builds the netlists and the layout, runs the pytest tests, then `signoff run` on every configuration in `signoff/`: `signoff/nesaf.toml` with at most seven runs at once (about 17 GB, see the Makefile), the first array's two configurations beside it two runs at a time |
+| `make test` | builds the netlists and the layout, runs the pytest tests, then `signoff run` on every configuration in `signoff/`: `signoff/nesaf.toml` six runs at a time, beside it `signoff/nesaf_sine.toml` and then the first array's two configurations, each one run at a time (about 18 GiB at most, see the Makefile) |
 | `make pictures` | draws the layout pictures in `doc/` from the GDS |
 | `make -j4 crossings` | each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, one make target a run (68 runs, about an hour at four at a time) |
 | `.ci/run` | installs what the tests use, runs `make test` and prints `signoff/pending` |
 
 `signoff/nesaf.limits.toml` is the locked specification and is never edited here.
 `signoff/nesaf.toml` includes it and adds the cells, the benches and the project's own rows.
+`signoff/nesaf_sine.toml` holds the transistor sine and its rows, so that its runs need not wait
+behind every locked row.
 
 ## Files
 

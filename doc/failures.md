@@ -427,3 +427,20 @@ fell on the pulse source's own breakpoints. The encoder does not load the core b
 buffers, which the deck keeps, so the ramp now saves CLK, rst_n and TH and replays them into the
 same d_cosim subcircuit in a second ngspice run of about 20 s. On the tt ramp above, the 128
 words of the replay equal those of d_cosim inside the transistor run.
+
+## CI time on a slower host
+
+`.ci/run` of commit 17cb8af took 64.5 minutes here and 119.7 on another machine of the same kind,
+19 s under the hard limit of 120, and the logic was still to come. Three changes took the time
+back. TH was loaded by 63 dfxtp_1 flip-flops standing in for the encoder's registers, whose
+internal clock nodes the transient had to follow. The routed encoder puts one
+clkdlybuf4s15_1 on every TH port, so the decks now load TH with that cell: 200 ns of the ramp at tt
+took 4.25 minutes against 5.75 with the flip-flops and 4.2 with no load at all. The ramp replays
+its waveforms into d_cosim afterwards (above). The offset bench needs five transients a sample
+instead of eight: it searches the same 64 cells from the middle 32 outwards and simulates an end
+of that first bracket only when the threshold may lie beyond it, and it skips Newton's first
+try at each operating point, which never converged there. Twelve samples at the four corners gave
+the same offsets as before to 0.00001 mV. Device bypass would have halved each transient, but on
+tt sample 4 it settled the operating point with the second stage's outputs at 1.78 V and moved
+that offset by 0.28 mV, so it stays off. With the sine starting beside the ramps, `.ci/run` of
+commit dedd2cb took 47.5 minutes here.
