@@ -12,6 +12,7 @@ import time
 import numpy as np
 
 import model_run
+import bench_env
 import rawfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -241,16 +242,11 @@ def rising_edges(time_points, values, threshold):
 def cosim_compare(data, vddd):
     """Words compared and wrong in a d_cosim run: TH before each capturing fall against D after the latency."""
     names = ["clk", "rst_n", *[f"th{k}" for k in range(1, WIDTH + 1)], *[f"d{bit}" for bit in range(6)]]
-    missing = []
-    vectors = {}
-    for name in names:
-        try:
-            vectors[name] = rawfile.vector(data, name)
-        except KeyError:
-            missing.append(name)
-    if missing:
-        raise BenchError(f"the raw file lacks {', '.join(missing)}")
-    time_points = data["time"]
+    try:
+        vectors = bench_env.read_vectors(data, names + ["time"])
+    except bench_env.BenchEnvError as error:
+        raise BenchError(f"the raw file: {error}") from None
+    time_points = vectors["time"]
 
     edges = rising_edges(time_points, vectors["clk"], vddd / 2)
     released = rising_edges(time_points, vectors["rst_n"], vddd / 2)
