@@ -1,7 +1,7 @@
 # First preamplifier array, nesaf_pre1_array: 71 slices of nesaf_pre1 and the averaging termination
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/nesaf_pre1_array.tcl
 
-# sizes: pair and finger counts here, tail and resistors from the schematic generator
+# sizes: pair and finger counts here, tail and resistors from the sizing calculation
 set PAIR_W 8.0
 set PAIR_L 0.23
 set PAIR_FINGERS 2

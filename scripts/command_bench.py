@@ -372,11 +372,23 @@ def run_model(folder, stem, params, stimulus):
     return read_model_codes(codes, stimulus["samples"])
 
 
-def compose_deck(deck, folder, header, netlist):
+def with_params(text, overrides):
+    """The deck's text with the values of some of its .param entries replaced."""
+    lines = text.splitlines()
+    for name, value in overrides.items():
+        pattern = re.compile(rf"(?i)^(\.param\b.*?\b{re.escape(name)}\s*=\s*)(\{{[^}}]*\}}|'[^']*'|\S+)")
+        found = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise BenchError(f"the deck defines .param {name} {len(found)} times, expected once")
+        lines[found[0]] = pattern.sub(lambda match: match[1] + str(value), lines[found[0]], count=1)
+    return "\n".join(lines) + "\n"
+
+
+def compose_deck(deck, folder, header, netlist, text=None):
     """The bench's deck after the corner's header and the cells, its own copy of the core without the array."""
     deck = ROOT / deck
     core = ROOT / "spice" / "nesaf_core.spice"
-    lines = deck.read_text().splitlines()
+    lines = (deck.read_text() if text is None else text).splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError(f"{deck} has no title line")
     composed = [lines[0], f".include {header}", f".include {netlist}"]
@@ -589,6 +601,14 @@ def sine(arguments):
     params = block_runs(folder)
 
     text = (ROOT / "benches" / "sine.sp").read_text()
+    # signoff sim --at phase=DEG moves the sine's phase, for a look at another set of sample phases
+    if os.environ.get("SIGNOFF_PHASE"):
+        try:
+            phase = float(os.environ["SIGNOFF_PHASE"])
+        except ValueError:
+            raise BenchError(f"SIGNOFF_PHASE is {os.environ['SIGNOFF_PHASE']!r}, not a phase in degrees") from None
+        text = with_params(text, {"phase": f"{phase:.9g}"})
+        note(f"sine phase {phase:.9g} degrees, set by SIGNOFF_PHASE")
     scope = deck_scope(text, {"vdd": corner["vdd"], "vddd": corner["vddd"]})
     first, period = deck_clock(text, scope)
     peak, frequency, phase_deg, vcm = deck_sine(text, scope)
@@ -598,7 +618,7 @@ def sine(arguments):
                 "amplitude": peak, "frequency": frequency, "phase_deg": phase_deg, "vcm": vcm}
     edges, model_codes = run_model(folder, "sine", folder / "model.params", stimulus)
 
-    deck = compose_deck("benches/sine.sp", folder, corner["header"], corner["netlist"])
+    deck = compose_deck("benches/sine.sp", folder, corner["header"], corner["netlist"], text)
     data = run_transistors(folder, deck.name, "sine.raw", os.environ.get("SIGNOFF_TEMP"))
     try:
         figures, codes, ideal = sine_post.measure(data, arguments.samples, arguments.cycles, arguments.start, corner["vddd"], chain)

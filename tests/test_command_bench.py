@@ -379,3 +379,17 @@ def test_replay_deck_needs_rst_n():
     data = {"time": times, "clk": np.zeros(5)} | {f"th{bit}": np.zeros(5) for bit in range(1, 64)}
     with pytest.raises(bench_env.BenchEnvError):
         command_bench.replay_deck(data, 1.8)
+
+
+def test_with_params_replaces_one_value():
+    text = "* deck\n.param vcm=1.2 vpeak=0.49 phase=17\nvinp a 0 sin(0 1 1 0 0 {phase})\n"
+    changed = command_bench.with_params(text, {"phase": "19.8125"})
+    assert ".param vcm=1.2 vpeak=0.49 phase=19.8125" in changed
+    assert "{phase}" in changed
+
+
+def test_with_params_needs_exactly_one_definition():
+    with pytest.raises(command_bench.BenchError):
+        command_bench.with_params("* deck\n.param vcm=1.2\n", {"phase": "19"})
+    with pytest.raises(command_bench.BenchError):
+        command_bench.with_params("* deck\n.param phase=1\n.param phase=2\n", {"phase": "19"})

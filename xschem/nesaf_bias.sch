@@ -5,20 +5,186 @@ K {}
 V {}
 S {}
 E {}
-T {first-stage V/R loop, reference drops and mirror lines} -300 -400 0 0 0.3 0.3 {}
-C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDD1}
-C {iopin.sym} -300 -260 0 0 {name=p2 lab=VDD2}
-C {iopin.sym} -300 -220 0 0 {name=p3 lab=VSS}
-C {ipin.sym} -300 -180 0 0 {name=p4 lab=IBIAS}
-C {ipin.sym} -300 -140 0 0 {name=p5 lab=VRB}
-C {opin.sym} -300 -100 0 0 {name=p6 lab=NB1}
-C {opin.sym} -300 -60 0 0 {name=p7 lab=NB2}
-C {opin.sym} -300 -20 0 0 {name=p8 lab=NBC}
-C {opin.sym} -300 20 0 0 {name=p9 lab=VOC1}
-C {opin.sym} -300 60 0 0 {name=p10 lab=VCM2}
-C {opin.sym} -300 100 0 0 {name=p11 lab=RS}
-C {ipin.sym} -300 140 0 0 {name=p12 lab=FS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
+T {first-stage V/R loop, reference drops and mirror lines} -240 -620 0 0 0.4 0.4 {}
+T {From scripts/chain_cells.py: the widths and lengths of M11, M12, M14 and M15 (NB1_DIODE_W, NB2_DIODE_W, TAIL1_L, TAIL2_L),
+the R1 unit length of R1 to R8 and R11 to R14 (R1_LENGTH), R9 (RZ_LENGTH), R21 (VCM2_LENGTH) and the 16.5 uA V/R current (I_REF).
+Its size table lists every transistor, resistor and MIM capacitor here. RS is tied to FS outside the cell.} -240 -580 0 0 0.2 0.2 {}
+T {M5, M6 1/1: mirror load
+M3 4/0.5: FS on the non-inverting side
+M4 4/0.5: reference VRB} -240 -340 0 0 0.2 0.2 {}
+T {4/1: 100 uA input diode} -220 200 0 0 0.2 0.2 {}
+T {0.42/1: 10.5 uA
+OTA tail} 220 200 0 0 0.2 0.2 {}
+T {34x34: dominant pole
+of the V/R loop} 470 -470 0 0 0.2 0.2 {}
+T {1.5k: zero on the RS pole,
+both from res_high_po} 300 -70 0 0 0.2 0.2 {}
+T {M7 to M10 8/1: V/R sources, 16.5 uA with RS at VRB} 640 -470 0 0 0.2 0.2 {}
+T {R1 to R8: the V/R loop's replica,
+eight R1 units in series} 330 300 0 0 0.2 0.2 {}
+T {5.15/0.5: tail/3.88,
+I_t R1 = V_D1. At 5 um
+no narrow-width correction
+is needed: I_t R1 reads
+0.458 V at tt} 860 280 0 0 0.2 0.2 {}
+T {1.71/0.5: second tail/5,
+widened 1.14 times
+because the narrow
+diode needs more gate
+drive than the wide tails
+(ratio measured at tt)} 1080 280 0 0 0.2 0.2 {}
+T {2/1} 1300 500 0 0 0.2 0.2 {}
+T {5.15/0.5: the V/R current} 1520 500 0 0 0.2 0.2 {}
+T {0.5 V at the
+V/R current} 1520 -150 0 0 0.2 0.2 {}
+T {R11 to R14: one R1 unit each} 1820 -240 0 0 0.2 0.2 {}
+T {5.0/0.5: a quarter tail
+into four R1} 1740 500 0 0 0.2 0.2 {}
+N -240 -400 120 -400 {lab=VDD2}
+N 120 -400 280 -400 {lab=VDD2}
+N 280 -400 440 -400 {lab=VDD2}
+N 440 -400 620 -400 {lab=VDD2}
+N 620 -400 840 -400 {lab=VDD2}
+N 840 -400 1060 -400 {lab=VDD2}
+N 1060 -400 1280 -400 {lab=VDD2}
+N 1280 -400 1500 -400 {lab=VDD2}
+N -240 560 0 560 {lab=VSS}
+N 0 560 200 560 {lab=VSS}
+N 200 560 620 560 {lab=VSS}
+N 620 560 840 560 {lab=VSS}
+N 840 560 1060 560 {lab=VSS}
+N 1060 560 1280 560 {lab=VSS}
+N 1280 560 1500 560 {lab=VSS}
+N 1500 560 1720 560 {lab=VSS}
+N -240 100 0 100 {lab=IBIAS}
+N 0 100 0 130 {lab=IBIAS}
+N 0 100 100 100 {lab=IBIAS}
+N 100 100 100 160 {lab=IBIAS}
+N 40 160 100 160 {lab=IBIAS}
+N 100 160 160 160 {lab=IBIAS}
+N 0 160 -30 160 {lab=VSS}
+N 0 190 0 560 {lab=VSS}
+N 200 160 230 160 {lab=VSS}
+N 200 190 200 560 {lab=VSS}
+N 200 130 200 80 {lab=TAIL}
+N 120 30 120 80 {lab=TAIL}
+N 120 80 200 80 {lab=TAIL}
+N 200 80 280 80 {lab=TAIL}
+N 280 30 280 80 {lab=TAIL}
+N -240 0 80 0 {lab=FS}
+N 320 0 400 0 {lab=VRB}
+N 120 0 150 0 {lab=VSS}
+N 280 0 250 0 {lab=VSS}
+N 120 -250 120 -400 {lab=VDD2}
+N 280 -250 280 -400 {lab=VDD2}
+N 120 -220 90 -220 {lab=VDD2}
+N 280 -220 310 -220 {lab=VDD2}
+N 160 -220 180 -220 {lab=MIR}
+N 180 -220 240 -220 {lab=MIR}
+N 120 -190 120 -150 {lab=MIR}
+N 120 -150 180 -150 {lab=MIR}
+N 180 -150 180 -220 {lab=MIR}
+N 120 -150 120 -30 {lab=MIR}
+N 280 -190 280 -120 {lab=PV}
+N 280 -120 280 -30 {lab=PV}
+N 280 -120 440 -120 {lab=PV}
+N 440 -170 440 -120 {lab=PV}
+N 440 -120 560 -120 {lab=PV}
+N 560 -120 560 -220 {lab=PV}
+N 560 -220 580 -220 {lab=PV}
+N 440 -350 440 -400 {lab=VDD2}
+N 440 -290 440 -260 {lab=PZ}
+N 440 -260 440 -230 {lab=PZ}
+N 420 -200 400 -200 {lab=VSS}
+N 620 -250 620 -400 {lab=VDD2}
+N 620 -220 650 -220 {lab=VDD2}
+N 620 -190 620 -140 {lab=RS}
+N 620 -140 620 -110 {lab=RS}
+N 620 -140 720 -140 {lab=RS}
+N 620 -50 620 -30 {lab=RR1}
+N 620 30 620 50 {lab=RR2}
+N 620 110 620 130 {lab=RR3}
+N 620 190 620 210 {lab=RR4}
+N 620 270 620 290 {lab=RR5}
+N 620 350 620 370 {lab=RR6}
+N 620 430 620 450 {lab=RR7}
+N 620 510 620 560 {lab=VSS}
+N 600 -80 580 -80 {lab=VSS}
+N 600 0 580 0 {lab=VSS}
+N 600 80 580 80 {lab=VSS}
+N 600 160 580 160 {lab=VSS}
+N 600 240 580 240 {lab=VSS}
+N 600 320 580 320 {lab=VSS}
+N 600 400 580 400 {lab=VSS}
+N 600 480 580 480 {lab=VSS}
+N 840 -250 840 -400 {lab=VDD2}
+N 840 -220 870 -220 {lab=VDD2}
+N 800 -220 780 -220 {lab=PV}
+N 840 -190 840 40 {lab=NB1}
+N 840 40 840 400 {lab=NB1}
+N 840 400 840 430 {lab=NB1}
+N 840 40 940 40 {lab=NB1}
+N 880 460 880 400 {lab=NB1}
+N 880 400 840 400 {lab=NB1}
+N 840 460 810 460 {lab=VSS}
+N 840 490 840 560 {lab=VSS}
+N 1060 -250 1060 -400 {lab=VDD2}
+N 1060 -220 1090 -220 {lab=VDD2}
+N 1020 -220 1000 -220 {lab=PV}
+N 1060 -190 1060 40 {lab=NB2}
+N 1060 40 1060 400 {lab=NB2}
+N 1060 400 1060 430 {lab=NB2}
+N 1060 40 1160 40 {lab=NB2}
+N 1100 460 1100 400 {lab=NB2}
+N 1100 400 1060 400 {lab=NB2}
+N 1060 460 1030 460 {lab=VSS}
+N 1060 490 1060 560 {lab=VSS}
+N 1280 -250 1280 -400 {lab=VDD2}
+N 1280 -220 1310 -220 {lab=VDD2}
+N 1240 -220 1220 -220 {lab=PV}
+N 1280 -190 1280 40 {lab=NBC}
+N 1280 40 1280 400 {lab=NBC}
+N 1280 400 1280 430 {lab=NBC}
+N 1280 40 1380 40 {lab=NBC}
+N 1320 460 1320 400 {lab=NBC}
+N 1320 400 1280 400 {lab=NBC}
+N 1280 460 1250 460 {lab=VSS}
+N 1280 490 1280 560 {lab=VSS}
+N 1500 -230 1500 -400 {lab=VDD2}
+N 1480 -200 1460 -200 {lab=VSS}
+N 1500 -170 1500 100 {lab=VCM2}
+N 1500 100 1500 430 {lab=VCM2}
+N 1500 100 1600 100 {lab=VCM2}
+N 1460 460 1440 460 {lab=NB1}
+N 1500 460 1530 460 {lab=VSS}
+N 1500 490 1500 560 {lab=VSS}
+N 1720 -300 1720 -230 {lab=VDD1}
+N 1720 -170 1720 -150 {lab=VO1}
+N 1720 -90 1720 -70 {lab=VO2}
+N 1720 -10 1720 10 {lab=VO3}
+N 1700 -200 1680 -200 {lab=VSS}
+N 1700 -120 1680 -120 {lab=VSS}
+N 1700 -40 1680 -40 {lab=VSS}
+N 1700 40 1680 40 {lab=VSS}
+N 1720 70 1720 200 {lab=VOC1}
+N 1720 200 1720 430 {lab=VOC1}
+N 1720 200 1820 200 {lab=VOC1}
+N 1680 460 1660 460 {lab=NB1}
+N 1720 460 1750 460 {lab=VSS}
+N 1720 490 1720 560 {lab=VSS}
+C {iopin.sym} 1720 -300 3 0 {name=p1 lab=VDD1}
+C {iopin.sym} -240 -400 2 0 {name=p2 lab=VDD2}
+C {iopin.sym} -240 560 2 0 {name=p3 lab=VSS}
+C {ipin.sym} -240 100 0 0 {name=p4 lab=IBIAS}
+C {ipin.sym} 400 0 2 0 {name=p5 lab=VRB}
+C {opin.sym} 940 40 0 0 {name=p6 lab=NB1}
+C {opin.sym} 1160 40 0 0 {name=p7 lab=NB2}
+C {opin.sym} 1380 40 0 0 {name=p8 lab=NBC}
+C {opin.sym} 1820 200 0 0 {name=p9 lab=VOC1}
+C {opin.sym} 1600 100 0 0 {name=p10 lab=VCM2}
+C {opin.sym} 720 -140 0 0 {name=p11 lab=RS}
+C {ipin.sym} -240 0 0 0 {name=p12 lab=FS}
+C {sky130_fd_pr/nfet_01v8.sym} 20 160 0 1 {name=M1
 L=1
 W=4
 nf=1
@@ -31,12 +197,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {4/1: 100 uA input diode} 40 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 180 160 0 0 {name=M2
 L=1
 W=0.42
 nf=1
@@ -49,12 +210,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {0.42/1: 10.5 uA OTA tail} 340 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M3
 L=0.5
 W=4
 nf=1
@@ -67,12 +223,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l9 sig_type=std_logic lab=MIR}
-C {lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=FS}
-C {lab_pin.sym} 20 330 0 0 {name=l11 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 20 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {4/0.5: FS on the non-inverting side} 40 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 1 {name=M4
 L=0.5
 W=4
 nf=1
@@ -85,12 +236,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 320 270 0 0 {name=l13 sig_type=std_logic lab=PV}
-C {lab_pin.sym} 280 300 0 0 {name=l14 sig_type=std_logic lab=VRB}
-C {lab_pin.sym} 320 330 0 0 {name=l15 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 320 300 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {4/0.5: reference VRB} 340 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8.sym} 140 -220 0 1 {name=M5
 L=1
 W=1
 nf=1
@@ -103,12 +249,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l17 sig_type=std_logic lab=MIR}
-C {lab_pin.sym} -20 600 0 0 {name=l18 sig_type=std_logic lab=MIR}
-C {lab_pin.sym} 20 570 0 0 {name=l19 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 20 600 0 0 {name=l20 sig_type=std_logic lab=VDD2}
-T {1/1} 40 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=M6
+C {sky130_fd_pr/pfet_01v8.sym} 260 -220 0 0 {name=M6
 L=1
 W=1
 nf=1
@@ -121,12 +262,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 320 630 0 0 {name=l21 sig_type=std_logic lab=PV}
-C {lab_pin.sym} 280 600 0 0 {name=l22 sig_type=std_logic lab=MIR}
-C {lab_pin.sym} 320 570 0 0 {name=l23 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 320 600 0 0 {name=l24 sig_type=std_logic lab=VDD2}
-T {1/1} 340 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=M7
+C {sky130_fd_pr/pfet_01v8.sym} 600 -220 0 0 {name=M7
 L=1
 W=8
 nf=1
@@ -139,12 +275,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 620 630 0 0 {name=l25 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 580 600 0 0 {name=l26 sig_type=std_logic lab=PV}
-C {lab_pin.sym} 620 570 0 0 {name=l27 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 620 600 0 0 {name=l28 sig_type=std_logic lab=VDD2}
-T {8/1: V/R sources, 16.5 uA with RS at VRB} 640 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=M8
+C {sky130_fd_pr/pfet_01v8.sym} 820 -220 0 0 {name=M8
 L=1
 W=8
 nf=1
@@ -157,12 +288,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 920 630 0 0 {name=l29 sig_type=std_logic lab=NB1}
-C {lab_pin.sym} 880 600 0 0 {name=l30 sig_type=std_logic lab=PV}
-C {lab_pin.sym} 920 570 0 0 {name=l31 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 920 600 0 0 {name=l32 sig_type=std_logic lab=VDD2}
-T {8/1: V/R sources, 16.5 uA with RS at VRB} 940 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M9
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -220 0 0 {name=M9
 L=1
 W=8
 nf=1
@@ -175,12 +301,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 0 {name=l33 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 1180 600 0 0 {name=l34 sig_type=std_logic lab=PV}
-C {lab_pin.sym} 1220 570 0 0 {name=l35 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 1220 600 0 0 {name=l36 sig_type=std_logic lab=VDD2}
-T {8/1: V/R sources, 16.5 uA with RS at VRB} 1240 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 600 0 0 {name=M10
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -220 0 0 {name=M10
 L=1
 W=8
 nf=1
@@ -193,12 +314,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1520 630 0 0 {name=l37 sig_type=std_logic lab=NBC}
-C {lab_pin.sym} 1480 600 0 0 {name=l38 sig_type=std_logic lab=PV}
-C {lab_pin.sym} 1520 570 0 0 {name=l39 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 1520 600 0 0 {name=l40 sig_type=std_logic lab=VDD2}
-T {8/1: V/R sources, 16.5 uA with RS at VRB} 1540 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=M11
+C {sky130_fd_pr/nfet_01v8.sym} 860 460 0 1 {name=M11
 L=0.5
 W=5.15
 nf=1
@@ -211,12 +327,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 920 870 0 0 {name=l41 sig_type=std_logic lab=NB1}
-C {lab_pin.sym} 880 900 0 0 {name=l42 sig_type=std_logic lab=NB1}
-C {lab_pin.sym} 920 930 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 900 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {5.15/0.5: tail/3.88, I_t R1 = V_D1} 940 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M12
+C {sky130_fd_pr/nfet_01v8.sym} 1080 460 0 1 {name=M12
 L=0.5
 W=1.71
 nf=1
@@ -229,12 +340,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 0 {name=l45 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 1180 900 0 0 {name=l46 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 1220 930 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 900 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {1.71/0.5: second tail/5} 1240 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=M13
+C {sky130_fd_pr/nfet_01v8.sym} 1300 460 0 1 {name=M13
 L=1
 W=2
 nf=1
@@ -247,12 +353,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1520 870 0 0 {name=l49 sig_type=std_logic lab=NBC}
-C {lab_pin.sym} 1480 900 0 0 {name=l50 sig_type=std_logic lab=NBC}
-C {lab_pin.sym} 1520 930 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 900 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {2/1} 1540 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M14
+C {sky130_fd_pr/nfet_01v8.sym} 1700 460 0 0 {name=M14
 L=0.5
 W=5.0
 nf=1
@@ -265,12 +366,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1820 870 0 0 {name=l53 sig_type=std_logic lab=VOC1}
-C {lab_pin.sym} 1780 900 0 0 {name=l54 sig_type=std_logic lab=NB1}
-C {lab_pin.sym} 1820 930 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 900 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {a quarter tail into four R1} 1840 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 900 0 0 {name=M15
+C {sky130_fd_pr/nfet_01v8.sym} 1480 460 0 0 {name=M15
 L=0.5
 W=5.15
 nf=1
@@ -283,152 +379,136 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2120 870 0 0 {name=l57 sig_type=std_logic lab=VCM2}
-C {lab_pin.sym} 2080 900 0 0 {name=l58 sig_type=std_logic lab=NB1}
-C {lab_pin.sym} 2120 930 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2120 900 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {the V/R current} 2140 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 270 0 0 {name=l61 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 600 330 0 0 {name=l62 sig_type=std_logic lab=PZ}
-T {34x34: dominant pole of the V/R loop} 640 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=R9
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -320 0 0 {name=C1 model=cap_mim_m3_1 W=34 L=34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 440 -200 0 0 {name=R9
 W=1.41
 L=5.3
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 900 270 0 0 {name=l63 sig_type=std_logic lab=PZ}
-C {lab_pin.sym} 900 330 0 0 {name=l64 sig_type=std_logic lab=PV}
-C {lab_pin.sym} 880 300 0 0 {name=l65 sig_type=std_logic lab=VSS}
-T {1.5k: zero on the RS pole, both from res_high_po} 940 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=R1
+C {sky130_fd_pr/res_high_po.sym} 620 -80 0 0 {name=R1
 W=1.41
 L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 -330 0 0 {name=l66 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 600 -270 0 0 {name=l67 sig_type=std_logic lab=RR1}
-C {lab_pin.sym} 580 -300 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {one R1 unit} 640 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -300 0 0 {name=R2
+C {sky130_fd_pr/res_high_po.sym} 620 0 0 0 {name=R2
 W=1.41
 L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 800 -330 0 0 {name=l69 sig_type=std_logic lab=RR1}
-C {lab_pin.sym} 800 -270 0 0 {name=l70 sig_type=std_logic lab=RR2}
-C {lab_pin.sym} 780 -300 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {one R1 unit} 840 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -300 0 0 {name=R3
+C {sky130_fd_pr/res_high_po.sym} 620 80 0 0 {name=R3
 W=1.41
 L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1000 -330 0 0 {name=l72 sig_type=std_logic lab=RR2}
-C {lab_pin.sym} 1000 -270 0 0 {name=l73 sig_type=std_logic lab=RR3}
-C {lab_pin.sym} 980 -300 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {one R1 unit} 1040 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -300 0 0 {name=R4
+C {sky130_fd_pr/res_high_po.sym} 620 160 0 0 {name=R4
 W=1.41
 L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1200 -330 0 0 {name=l75 sig_type=std_logic lab=RR3}
-C {lab_pin.sym} 1200 -270 0 0 {name=l76 sig_type=std_logic lab=RR4}
-C {lab_pin.sym} 1180 -300 0 0 {name=l77 sig_type=std_logic lab=VSS}
-T {one R1 unit} 1240 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -300 0 0 {name=R5
+C {sky130_fd_pr/res_high_po.sym} 620 240 0 0 {name=R5
 W=1.41
 L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1400 -330 0 0 {name=l78 sig_type=std_logic lab=RR4}
-C {lab_pin.sym} 1400 -270 0 0 {name=l79 sig_type=std_logic lab=RR5}
-C {lab_pin.sym} 1380 -300 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {one R1 unit} 1440 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 0 {name=R6
+C {sky130_fd_pr/res_high_po.sym} 620 320 0 0 {name=R6
 W=1.41
 L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1600 -330 0 0 {name=l81 sig_type=std_logic lab=RR5}
-C {lab_pin.sym} 1600 -270 0 0 {name=l82 sig_type=std_logic lab=RR6}
-C {lab_pin.sym} 1580 -300 0 0 {name=l83 sig_type=std_logic lab=VSS}
-T {one R1 unit} 1640 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 -300 0 0 {name=R7
+C {sky130_fd_pr/res_high_po.sym} 620 400 0 0 {name=R7
 W=1.41
 L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1800 -330 0 0 {name=l84 sig_type=std_logic lab=RR6}
-C {lab_pin.sym} 1800 -270 0 0 {name=l85 sig_type=std_logic lab=RR7}
-C {lab_pin.sym} 1780 -300 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {one R1 unit} 1840 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 -300 0 0 {name=R8
+C {sky130_fd_pr/res_high_po.sym} 620 480 0 0 {name=R8
 W=1.41
 L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 2000 -330 0 0 {name=l87 sig_type=std_logic lab=RR7}
-C {lab_pin.sym} 2000 -270 0 0 {name=l88 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1980 -300 0 0 {name=l89 sig_type=std_logic lab=VSS}
-T {one R1 unit} 2040 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -700 0 0 {name=R11
+C {sky130_fd_pr/res_high_po.sym} 1720 -200 0 0 {name=R11
 W=1.41
 L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 -730 0 0 {name=l90 sig_type=std_logic lab=VDD1}
-C {lab_pin.sym} 600 -670 0 0 {name=l91 sig_type=std_logic lab=VO1}
-C {lab_pin.sym} 580 -700 0 0 {name=l92 sig_type=std_logic lab=VSS}
-T {one R1 unit} 640 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -700 0 0 {name=R12
+C {sky130_fd_pr/res_high_po.sym} 1720 -120 0 0 {name=R12
 W=1.41
 L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 800 -730 0 0 {name=l93 sig_type=std_logic lab=VO1}
-C {lab_pin.sym} 800 -670 0 0 {name=l94 sig_type=std_logic lab=VO2}
-C {lab_pin.sym} 780 -700 0 0 {name=l95 sig_type=std_logic lab=VSS}
-T {one R1 unit} 840 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 -700 0 0 {name=R13
+C {sky130_fd_pr/res_high_po.sym} 1720 -40 0 0 {name=R13
 W=1.41
 L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1000 -730 0 0 {name=l96 sig_type=std_logic lab=VO2}
-C {lab_pin.sym} 1000 -670 0 0 {name=l97 sig_type=std_logic lab=VO3}
-C {lab_pin.sym} 980 -700 0 0 {name=l98 sig_type=std_logic lab=VSS}
-T {one R1 unit} 1040 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -700 0 0 {name=R14
+C {sky130_fd_pr/res_high_po.sym} 1720 40 0 0 {name=R14
 W=1.41
 L=29.16
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1200 -730 0 0 {name=l99 sig_type=std_logic lab=VO3}
-C {lab_pin.sym} 1200 -670 0 0 {name=l100 sig_type=std_logic lab=VOC1}
-C {lab_pin.sym} 1180 -700 0 0 {name=l101 sig_type=std_logic lab=VSS}
-T {one R1 unit} 1240 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 -700 0 0 {name=R21
+C {sky130_fd_pr/res_high_po.sym} 1500 -200 0 0 {name=R21
 W=1.41
 L=122.95
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1600 -730 0 0 {name=l102 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 1600 -670 0 0 {name=l103 sig_type=std_logic lab=VCM2}
-C {lab_pin.sym} 1580 -700 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {0.5 V at the V/R current} 1640 -680 0 0 0.2 0.2 {}
+C {lab_pin.sym} -30 160 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 230 160 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 150 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 250 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 90 -220 0 0 {name=l5 sig_type=std_logic lab=VDD2}
+C {lab_pin.sym} 310 -220 0 1 {name=l6 sig_type=std_logic lab=VDD2}
+C {lab_pin.sym} 400 -200 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 650 -220 0 1 {name=l8 sig_type=std_logic lab=VDD2}
+C {lab_pin.sym} 870 -220 0 1 {name=l9 sig_type=std_logic lab=VDD2}
+C {lab_pin.sym} 1090 -220 0 1 {name=l10 sig_type=std_logic lab=VDD2}
+C {lab_pin.sym} 1310 -220 0 1 {name=l11 sig_type=std_logic lab=VDD2}
+C {lab_pin.sym} 780 -220 0 0 {name=l12 sig_type=std_logic lab=PV}
+C {lab_pin.sym} 1000 -220 0 0 {name=l13 sig_type=std_logic lab=PV}
+C {lab_pin.sym} 1220 -220 0 0 {name=l14 sig_type=std_logic lab=PV}
+C {lab_pin.sym} 580 -80 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 80 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 160 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 240 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 320 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 400 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 480 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 810 460 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1030 460 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1250 460 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 -200 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1440 460 0 0 {name=l27 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 1530 460 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 -200 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 -120 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 -40 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 40 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1660 460 0 0 {name=l33 sig_type=std_logic lab=NB1}
+C {lab_pin.sym} 1750 460 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 200 80 0 0 {name=l35 sig_type=std_logic lab=TAIL}
+C {lab_wire.sym} 180 -150 0 0 {name=l36 sig_type=std_logic lab=MIR}
+C {lab_wire.sym} 440 -120 0 0 {name=l37 sig_type=std_logic lab=PV}
+C {lab_wire.sym} 440 -260 0 0 {name=l38 sig_type=std_logic lab=PZ}
+C {lab_wire.sym} 620 -30 0 0 {name=l39 sig_type=std_logic lab=RR1}
+C {lab_wire.sym} 620 50 0 0 {name=l40 sig_type=std_logic lab=RR2}
+C {lab_wire.sym} 620 130 0 0 {name=l41 sig_type=std_logic lab=RR3}
+C {lab_wire.sym} 620 210 0 0 {name=l42 sig_type=std_logic lab=RR4}
+C {lab_wire.sym} 620 290 0 0 {name=l43 sig_type=std_logic lab=RR5}
+C {lab_wire.sym} 620 370 0 0 {name=l44 sig_type=std_logic lab=RR6}
+C {lab_wire.sym} 620 450 0 0 {name=l45 sig_type=std_logic lab=RR7}
+C {lab_wire.sym} 1720 -150 0 0 {name=l46 sig_type=std_logic lab=VO1}
+C {lab_wire.sym} 1720 -70 0 0 {name=l47 sig_type=std_logic lab=VO2}
+C {lab_wire.sym} 1720 10 0 0 {name=l48 sig_type=std_logic lab=VO3}

@@ -5,17 +5,104 @@ K {}
 V {}
 S {}
 E {}
-T {replica second stage and its common-mode amplifier} -300 -400 0 0 0.3 0.3 {}
-C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDD2}
-C {iopin.sym} -300 -260 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 -220 0 0 {name=p3 lab=VOC1}
-C {ipin.sym} -300 -180 0 0 {name=p4 lab=VCM2}
-C {ipin.sym} -300 -140 0 0 {name=p5 lab=NB2}
-C {ipin.sym} -300 -100 0 0 {name=p6 lab=NBC}
-C {opin.sym} -300 -60 0 0 {name=p7 lab=PB2}
-C {opin.sym} -300 -20 0 0 {name=p8 lab=RO}
-C {ipin.sym} -300 20 0 0 {name=p9 lab=FB}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR1
+T {replica second stage and its common-mode amplifier} -240 -500 0 0 0.4 0.4 {}
+T {The replica's W/L and load resistor length are the second stage's, computed in scripts/chain_cells.py
+(PAIR2_W, PAIR2_L, TAIL2_W, TAIL2_L, RL2_LENGTH), and so is the 16.5 uA of M3 (I_REF). Its size table
+lists every transistor and resistor here. RO is tied to FB outside the cell.} -240 -460 0 0 0.2 0.2 {}
+T {MR1 to MR5, RR1 and RR2 are the second stage with both inputs on VOC1, with its sizes
+and reasons: MR1, MR2 5.5/0.33 for sigma_Vt 3.07 mV, MR3 7.5/0.5 at 5 times the V/R current,
+MR4, MR5 2/1 low-Vt so that PB2 stays in the amplifier's range at ss_cold, RR1, RR2 16k for
+A2 = gm RL. The amplifier sets PB2 so that RO meets VCM2, and every second stage takes PB2.} -240 320 0 0 0.2 0.2 {}
+T {M4 8/4, low-Vt: a pfet_01v8 diode needs 1.3 V at sf, -40 C
+and leaves M1 in triode with FB at VCM2. L = 4 for the output
+resistance that low-Vt loses. M5 is matched to M4.} 1380 -300 0 0 0.2 0.2 {}
+T {M1, M2 4/1: FB on the non-inverting side, long for
+the loop's gain at ff, 85 C} 1380 -20 0 0 0.2 0.2 {}
+T {M3 2/1: 16.5 uA from NBC} 1380 150 0 0 0.2 0.2 {}
+T {estimate: wire
+load on RO} -220 -110 0 0 0.2 0.2 {}
+T {estimate: wire
+load on RO} 760 -110 0 0 0.2 0.2 {}
+T {estimate: wire
+load on PB2} 1260 -110 0 0 0.2 0.2 {}
+N -240 -320 0 -320 {lab=VDD2}
+N 0 -320 200 -320 {lab=VDD2}
+N 200 -320 400 -320 {lab=VDD2}
+N 400 -320 600 -320 {lab=VDD2}
+N 600 -320 900 -320 {lab=VDD2}
+N 900 -320 1100 -320 {lab=VDD2}
+N 0 -320 0 -250 {lab=VDD2}
+N 200 -320 200 -250 {lab=VDD2}
+N 400 -320 400 -250 {lab=VDD2}
+N 600 -320 600 -250 {lab=VDD2}
+N 900 -320 900 -250 {lab=VDD2}
+N 1100 -320 1100 -250 {lab=VDD2}
+N 200 -220 170 -220 {lab=VDD2}
+N 400 -220 430 -220 {lab=VDD2}
+N 900 -220 870 -220 {lab=VDD2}
+N 1100 -220 1130 -220 {lab=VDD2}
+N -20 -220 -40 -220 {lab=VSS}
+N 620 -220 640 -220 {lab=VSS}
+N 240 -220 300 -220 {lab=PB2}
+N 300 -220 360 -220 {lab=PB2}
+N 0 -190 0 -140 {lab=RO}
+N -100 -140 0 -140 {lab=RO}
+N 0 -140 200 -140 {lab=RO}
+N 200 -190 200 -140 {lab=RO}
+N 200 -140 200 -30 {lab=RO}
+N 200 -140 400 -140 {lab=RO}
+N 600 -190 600 -140 {lab=RO}
+N 400 -140 600 -140 {lab=RO}
+N 600 -140 700 -140 {lab=RO}
+N 700 -140 800 -140 {lab=RO}
+N 400 -190 400 -140 {lab=RO}
+N 400 -140 400 -30 {lab=RO}
+N -240 0 160 0 {lab=VOC1}
+N 440 0 470 0 {lab=VOC1}
+N 200 0 230 0 {lab=VSS}
+N 400 0 370 0 {lab=VSS}
+N 200 30 200 80 {lab=SR}
+N 200 80 300 80 {lab=SR}
+N 300 80 400 80 {lab=SR}
+N 400 30 400 80 {lab=SR}
+N 300 80 300 130 {lab=SR}
+N -240 160 260 160 {lab=NB2}
+N 300 160 330 160 {lab=VSS}
+N 300 190 300 260 {lab=VSS}
+N -240 260 300 260 {lab=VSS}
+N 300 260 1000 260 {lab=VSS}
+N 940 -220 960 -220 {lab=MIR}
+N 960 -220 1060 -220 {lab=MIR}
+N 900 -190 900 -150 {lab=MIR}
+N 900 -150 960 -150 {lab=MIR}
+N 960 -150 960 -220 {lab=MIR}
+N 900 -150 900 -30 {lab=MIR}
+N 1100 -190 1100 -140 {lab=PB2}
+N 1100 -140 1100 -30 {lab=PB2}
+N 1100 -140 1200 -140 {lab=PB2}
+N 1200 -140 1300 -140 {lab=PB2}
+N 760 0 860 0 {lab=FB}
+N 1140 0 1240 0 {lab=VCM2}
+N 900 0 930 0 {lab=VSS}
+N 1100 0 1070 0 {lab=VSS}
+N 900 30 900 80 {lab=TAIL}
+N 900 80 1000 80 {lab=TAIL}
+N 1000 80 1100 80 {lab=TAIL}
+N 1100 30 1100 80 {lab=TAIL}
+N 1000 80 1000 130 {lab=TAIL}
+N 840 160 960 160 {lab=NBC}
+N 1000 160 1030 160 {lab=VSS}
+N 1000 190 1000 260 {lab=VSS}
+C {iopin.sym} -240 -320 2 0 {name=p1 lab=VDD2}
+C {iopin.sym} -240 260 2 0 {name=p2 lab=VSS}
+C {ipin.sym} -240 0 0 0 {name=p3 lab=VOC1}
+C {ipin.sym} 1240 0 2 0 {name=p4 lab=VCM2}
+C {ipin.sym} -240 160 0 0 {name=p5 lab=NB2}
+C {ipin.sym} 840 160 0 0 {name=p6 lab=NBC}
+C {opin.sym} 1300 -140 0 0 {name=p7 lab=PB2}
+C {opin.sym} 800 -140 0 0 {name=p8 lab=RO}
+C {ipin.sym} 760 0 0 0 {name=p9 lab=FB}
+C {sky130_fd_pr/nfet_01v8.sym} 180 0 0 0 {name=MR1
 L=0.33
 W=5.5
 nf=1
@@ -28,12 +115,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=RO}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VOC1}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {5.5/0.33: sigma_Vt 3.07 mV. The pair sets most of the second stage's offset; more area than this costs the chain's bandwidth at ss_hot} 40 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MR2
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 1 {name=MR2
 L=0.33
 W=5.5
 nf=1
@@ -46,12 +128,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=RO}
-C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=VOC1}
-C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {5.5/0.33: sigma_Vt 3.07 mV. The pair sets most of the second stage's offset; more area than this costs the chain's bandwidth at ss_hot} 340 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MR3
+C {sky130_fd_pr/nfet_01v8.sym} 280 160 0 0 {name=MR3
 L=0.5
 W=7.5
 nf=1
@@ -64,12 +141,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l9 sig_type=std_logic lab=SR}
-C {lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 20 330 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {7.5/0.5: tail, 5 times the V/R current} 40 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MR4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -220 0 0 {name=MR4
 L=1
 W=2
 nf=1
@@ -82,12 +154,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 -270 0 0 {name=l13 sig_type=std_logic lab=RO}
-C {lab_pin.sym} -20 -300 0 0 {name=l14 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 20 -330 0 0 {name=l15 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 20 -300 0 0 {name=l16 sig_type=std_logic lab=VDD2}
-T {pfet source on PB2 trims the drop to 0.5 V, the resistor sets gain and each stage's own output common mode. Low-Vt, because a pfet_01v8 needs 1.35 V of gate drive for its 5 uA at ss_cold, which pulls PB2 below the common-mode amplifier's range} 40 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MR5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -220 0 1 {name=MR5
 L=1
 W=2
 nf=1
@@ -100,48 +167,29 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 320 -270 0 0 {name=l17 sig_type=std_logic lab=RO}
-C {lab_pin.sym} 280 -300 0 0 {name=l18 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 320 -330 0 0 {name=l19 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 320 -300 0 0 {name=l20 sig_type=std_logic lab=VDD2}
-T {2/1: matched to M4} 340 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=RR1
+C {sky130_fd_pr/res_high_po.sym} 600 -220 0 1 {name=RR1
 W=1.41
 L=68.21
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 -330 0 0 {name=l21 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 600 -270 0 0 {name=l22 sig_type=std_logic lab=RO}
-C {lab_pin.sym} 580 -300 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {16k: A2 = gm RL, and the output pole sets the chain's bandwidth} 640 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -300 0 0 {name=RR2
+C {sky130_fd_pr/res_high_po.sym} 0 -220 0 0 {name=RR2
 W=1.41
 L=68.21
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 900 -330 0 0 {name=l24 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 900 -270 0 0 {name=l25 sig_type=std_logic lab=RO}
-C {lab_pin.sym} 880 -300 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {16k: A2 = gm RL} 940 -280 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -300 0 0 {name=CR1
+C {capa.sym} 700 -110 0 0 {name=CR1
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 -330 0 0 {name=l27 sig_type=std_logic lab=RO}
-C {lab_pin.sym} 1200 -270 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {estimate: wire load on RO} 1240 -280 0 0 0.2 0.2 {}
-C {capa.sym} 1400 -300 0 0 {name=CR2
+C {capa.sym} -100 -110 0 0 {name=CR2
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 -330 0 0 {name=l29 sig_type=std_logic lab=RO}
-C {lab_pin.sym} 1400 -270 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {estimate: wire load on RO} 1440 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=M1
 L=1
 W=4
 nf=1
@@ -154,12 +202,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 670 0 0 {name=l31 sig_type=std_logic lab=MIR}
-C {lab_pin.sym} -20 700 0 0 {name=l32 sig_type=std_logic lab=FB}
-C {lab_pin.sym} 20 730 0 0 {name=l33 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 20 700 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {4/1: FB on the non-inverting side, long for the loop's gain at ff, 85 C} 40 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 1 {name=M2
 L=1
 W=4
 nf=1
@@ -172,12 +215,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 320 670 0 0 {name=l35 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 280 700 0 0 {name=l36 sig_type=std_logic lab=VCM2}
-C {lab_pin.sym} 320 730 0 0 {name=l37 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 320 700 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {4/1} 340 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 980 160 0 0 {name=M3
 L=1
 W=2
 nf=1
@@ -190,12 +228,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l39 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} -20 1000 0 0 {name=l40 sig_type=std_logic lab=NBC}
-C {lab_pin.sym} 20 1030 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1000 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {2/1: 16.5 uA from NBC} 40 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 -220 0 1 {name=M4
 L=4
 W=8
 nf=1
@@ -208,12 +241,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 430 0 0 {name=l43 sig_type=std_logic lab=MIR}
-C {lab_pin.sym} -20 400 0 0 {name=l44 sig_type=std_logic lab=MIR}
-C {lab_pin.sym} 20 370 0 0 {name=l45 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 20 400 0 0 {name=l46 sig_type=std_logic lab=VDD2}
-T {8/4, low-Vt: a pfet_01v8 diode needs 1.3 V at sf, -40 C and leaves M1 in triode with FB at VCM2. L = 4 for the output resistance that low-Vt loses} 40 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 -220 0 0 {name=M5
 L=4
 W=8
 nf=1
@@ -226,16 +254,28 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 320 430 0 0 {name=l47 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 280 400 0 0 {name=l48 sig_type=std_logic lab=MIR}
-C {lab_pin.sym} 320 370 0 0 {name=l49 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 320 400 0 0 {name=l50 sig_type=std_logic lab=VDD2}
-T {8/4: matched to M4} 340 420 0 0 0.2 0.2 {}
-C {capa.sym} 1200 400 0 0 {name=C3
+C {capa.sym} 1200 -110 0 0 {name=C3
 m=1
 value=100f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 370 0 0 {name=l51 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 1200 430 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {estimate: wire load on PB2} 1240 420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 170 -220 0 0 {name=l1 sig_type=std_logic lab=VDD2}
+C {lab_pin.sym} 430 -220 0 1 {name=l2 sig_type=std_logic lab=VDD2}
+C {lab_pin.sym} 870 -220 0 0 {name=l3 sig_type=std_logic lab=VDD2}
+C {lab_pin.sym} 1130 -220 0 1 {name=l4 sig_type=std_logic lab=VDD2}
+C {lab_pin.sym} -40 -220 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 -220 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 230 0 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 370 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 330 160 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 930 0 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1070 0 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1030 160 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 -80 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -100 -80 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 -80 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 470 0 0 1 {name=l16 sig_type=std_logic lab=VOC1}
+C {lab_wire.sym} 300 -220 0 0 {name=l17 sig_type=std_logic lab=PB2}
+C {lab_wire.sym} 300 80 0 0 {name=l18 sig_type=std_logic lab=SR}
+C {lab_wire.sym} 1000 80 0 0 {name=l19 sig_type=std_logic lab=TAIL}
+C {lab_wire.sym} 960 -150 0 0 {name=l20 sig_type=std_logic lab=MIR}

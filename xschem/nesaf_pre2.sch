@@ -5,16 +5,73 @@ K {}
 V {}
 S {}
 E {}
-T {second preamplifier stage} -300 -400 0 0 0.3 0.3 {}
-C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDD2}
-C {iopin.sym} -300 -260 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -300 -220 0 0 {name=p3 lab=INP}
-C {ipin.sym} -300 -180 0 0 {name=p4 lab=INN}
-C {ipin.sym} -300 -140 0 0 {name=p5 lab=NB2}
-C {ipin.sym} -300 -100 0 0 {name=p6 lab=PB2}
-C {opin.sym} -300 -60 0 0 {name=p7 lab=OUTP}
-C {opin.sym} -300 -20 0 0 {name=p8 lab=OUTN}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
+T {second preamplifier stage} -240 -500 0 0 0.4 0.4 {}
+T {scripts/chain_cells.py computes the pair's and the tail's W/L and the load resistors' length
+(PAIR2_W, PAIR2_L, TAIL2_W, TAIL2_L, RL2_LENGTH), and its size table lists every transistor and resistor here.} -240 -450 0 0 0.2 0.2 {}
+T {M4, M5 2/1: the pfet source on PB2 trims the drop to 0.5 V,
+the resistor sets gain and each stage's own output common mode.
+Low-Vt, because a pfet_01v8 needs 1.35 V of gate drive for
+its 5 uA at ss_cold, which pulls PB2 below the common-mode
+amplifier's range. M5 is matched to M4.} 900 -330 0 0 0.2 0.2 {}
+T {R1, R2 16k: A2 = gm RL, and the output pole
+sets the chain's bandwidth} 900 -230 0 0 0.2 0.2 {}
+T {M1, M2 5.5/0.33: sigma_Vt 3.07 mV. The pair sets most
+of the second stage's offset, and more area than this
+costs the chain's bandwidth at ss_hot} 900 -30 0 0 0.2 0.2 {}
+T {M3 7.5/0.5: tail, 5 times the V/R current} 900 150 0 0 0.2 0.2 {}
+T {estimate: wire
+load on OUTN} -220 -110 0 0 0.2 0.2 {}
+T {estimate: wire
+load on OUTP} 760 -110 0 0 0.2 0.2 {}
+N -240 -320 0 -320 {lab=VDD2}
+N 0 -320 200 -320 {lab=VDD2}
+N 200 -320 400 -320 {lab=VDD2}
+N 400 -320 600 -320 {lab=VDD2}
+N 0 -320 0 -250 {lab=VDD2}
+N 200 -320 200 -250 {lab=VDD2}
+N 400 -320 400 -250 {lab=VDD2}
+N 600 -320 600 -250 {lab=VDD2}
+N 200 -220 170 -220 {lab=VDD2}
+N 400 -220 430 -220 {lab=VDD2}
+N -20 -220 -40 -220 {lab=VSS}
+N 620 -220 640 -220 {lab=VSS}
+N 240 -220 300 -220 {lab=PB2}
+N 300 -220 360 -220 {lab=PB2}
+N 300 -220 300 -170 {lab=PB2}
+N 0 -190 0 -140 {lab=OUTN}
+N -100 -140 0 -140 {lab=OUTN}
+N -240 -140 -100 -140 {lab=OUTN}
+N 0 -140 200 -140 {lab=OUTN}
+N 200 -190 200 -140 {lab=OUTN}
+N 200 -140 200 -30 {lab=OUTN}
+N 600 -190 600 -140 {lab=OUTP}
+N 400 -140 600 -140 {lab=OUTP}
+N 600 -140 700 -140 {lab=OUTP}
+N 700 -140 800 -140 {lab=OUTP}
+N 400 -190 400 -140 {lab=OUTP}
+N 400 -140 400 -30 {lab=OUTP}
+N -240 0 160 0 {lab=INP}
+N 440 0 520 0 {lab=INN}
+N 200 0 230 0 {lab=VSS}
+N 400 0 370 0 {lab=VSS}
+N 200 30 200 80 {lab=S}
+N 200 80 300 80 {lab=S}
+N 300 80 400 80 {lab=S}
+N 400 30 400 80 {lab=S}
+N 300 80 300 130 {lab=S}
+N -240 160 260 160 {lab=NB2}
+N 300 160 330 160 {lab=VSS}
+N 300 190 300 260 {lab=VSS}
+N -240 260 300 260 {lab=VSS}
+C {iopin.sym} -240 -320 2 0 {name=p1 lab=VDD2}
+C {iopin.sym} -240 260 2 0 {name=p2 lab=VSS}
+C {ipin.sym} -240 0 0 0 {name=p3 lab=INP}
+C {ipin.sym} 520 0 2 0 {name=p4 lab=INN}
+C {ipin.sym} -240 160 0 0 {name=p5 lab=NB2}
+C {ipin.sym} 300 -170 3 0 {name=p6 lab=PB2}
+C {opin.sym} 800 -140 0 0 {name=p7 lab=OUTP}
+C {opin.sym} -240 -140 2 0 {name=p8 lab=OUTN}
+C {sky130_fd_pr/nfet_01v8.sym} 180 0 0 0 {name=M1
 L=0.33
 W=5.5
 nf=1
@@ -27,12 +84,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=S}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {5.5/0.33: sigma_Vt 3.07 mV. The pair sets most of the second stage's offset; more area than this costs the chain's bandwidth at ss_hot} 40 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 1 {name=M2
 L=0.33
 W=5.5
 nf=1
@@ -45,12 +97,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=S}
-C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {5.5/0.33: sigma_Vt 3.07 mV. The pair sets most of the second stage's offset; more area than this costs the chain's bandwidth at ss_hot} 340 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 280 160 0 0 {name=M3
 L=0.5
 W=7.5
 nf=1
@@ -63,12 +110,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l9 sig_type=std_logic lab=S}
-C {lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=NB2}
-C {lab_pin.sym} 20 330 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {7.5/0.5: tail, 5 times the V/R current} 40 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -220 0 0 {name=M4
 L=1
 W=2
 nf=1
@@ -81,12 +123,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 -270 0 0 {name=l13 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} -20 -300 0 0 {name=l14 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 20 -330 0 0 {name=l15 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 20 -300 0 0 {name=l16 sig_type=std_logic lab=VDD2}
-T {pfet source on PB2 trims the drop to 0.5 V, the resistor sets gain and each stage's own output common mode. Low-Vt, because a pfet_01v8 needs 1.35 V of gate drive for its 5 uA at ss_cold, which pulls PB2 below the common-mode amplifier's range} 40 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -220 0 1 {name=M5
 L=1
 W=2
 nf=1
@@ -99,44 +136,35 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 320 -270 0 0 {name=l17 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 280 -300 0 0 {name=l18 sig_type=std_logic lab=PB2}
-C {lab_pin.sym} 320 -330 0 0 {name=l19 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 320 -300 0 0 {name=l20 sig_type=std_logic lab=VDD2}
-T {2/1: matched to M4} 340 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=R1
+C {sky130_fd_pr/res_high_po.sym} 600 -220 0 1 {name=R1
 W=1.41
 L=68.21
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 600 -330 0 0 {name=l21 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 600 -270 0 0 {name=l22 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 580 -300 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {16k: A2 = gm RL, and the output pole sets the chain's bandwidth} 640 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -300 0 0 {name=R2
+C {sky130_fd_pr/res_high_po.sym} 0 -220 0 0 {name=R2
 W=1.41
 L=68.21
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 900 -330 0 0 {name=l24 sig_type=std_logic lab=VDD2}
-C {lab_pin.sym} 900 -270 0 0 {name=l25 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 880 -300 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {16k: A2 = gm RL} 940 -280 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -300 0 0 {name=C1
+C {capa.sym} 700 -110 0 0 {name=C1
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 -330 0 0 {name=l27 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1200 -270 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {estimate: wire load on OUTP} 1240 -280 0 0 0.2 0.2 {}
-C {capa.sym} 1400 -300 0 0 {name=C2
+C {capa.sym} -100 -110 0 0 {name=C2
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1400 -330 0 0 {name=l29 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1400 -270 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {estimate: wire load on OUTN} 1440 -280 0 0 0.2 0.2 {}
+C {lab_pin.sym} 170 -220 0 0 {name=l1 sig_type=std_logic lab=VDD2}
+C {lab_pin.sym} 430 -220 0 1 {name=l2 sig_type=std_logic lab=VDD2}
+C {lab_pin.sym} -40 -220 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 640 -220 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 230 0 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 370 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 330 160 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 -80 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -100 -80 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 300 80 0 0 {name=l10 sig_type=std_logic lab=S}

@@ -12,6 +12,9 @@ core" (ESA-ESTEC GSTP presentation), in particular its sections "Measurement ana
 Here the second stage's common mode is set by replica bias, and the first stage's tail current by
 a V/R loop, so both stages keep their gain and headroom over process, supply and temperature.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, operating conditions,
+results, power, offset budget, timing and the model's accuracy in one place, with its plots.
+
 ## Block diagram
 
 ```
@@ -48,6 +51,19 @@ The code is the number of ones in TH[63:1]. Comparator k trips at (k - 32) LSB, 
 | `nesaf_comp` | xschem | double-tail comparator, 3/0.15 input pair, SR output latch | VDDD |
 | `nesaf_clkdrv` | xschem | tapered inverters, CLK to CK and CKB | VDDD |
 | `nesaf_core` | SPICE | all of the above | |
+
+The leaf cells are drawn by hand in xschem as their circuits. `scripts/chain_cells.py` is the
+sizing calculation of the first and second stages, the replica and the bias cell: it prints every
+size, each schematic names the values that it takes from there, and `tests/test_chain_cells.py`
+checks every drawn device against it. When the generated schematics of commit dedd2cb were redrawn,
+each cell's netlist before and after was compared with
+`netgen -batch lvs "before/CELL.spice CELL" "after/CELL.spice CELL" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl`,
+which printed "Circuits match uniquely." for all five: nesaf_pre2 (9 devices, 9 nets as Netgen
+counts them after merging parallel and series devices), nesaf_cmbias (12, 12), nesaf_bias (20,
+16), nesaf_pre1 (10, 13) and nesaf_ladder (107, 72). The kit's Netgen setup compares W, L and m
+within 1 % and ignores nf and mult, so the device lines of the two netlists were also compared as
+text after sorting, and they are identical. The drawn array's GDS is unchanged (the same md5 with
+Magic's date fields masked).
 
 The core's ports are `VDD1 VDD2 VDDD VSS VINP VINN VRT VRB CLK IBIAS TH1 ... TH63`. VRT and VRB
 are 1.47344 V and 0.92656 V, IBIAS is 100 uA into the core, and CLK is 125 MHz with a 50 % duty
@@ -151,7 +167,7 @@ from block runs of the same cells at the same corner and sample.
 | Gray words from d_cosim on the ramp that differ from the count of ones | 0 | 0 | 0 | 0 | 0 |
 | offset sigma, 30 samples (mV) | at most 4 | 2.71 | 2.80 | 2.51 | 2.92 |
 | first stage part, sigma1 (mV) | 3.46 (stretch) | 1.92 | 1.91 | 1.91 | 1.92 |
-| second stage part, sigma2 / A1 (mV) | 1.73 (stretch) | 1.49 | 1.57 | 1.27 | 1.70 |
+| second stage part, sigma2 / A1 (mV) | 1.73 (stretch) | 1.48 | 1.57 | 1.27 | 1.69 |
 | comparator part, sigma_c / (A1 A2) (mV) | 1.0 (stretch) | 0.52 | 0.58 | 0.38 | 0.67 |
 | chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 23.8 | 21.0 | 33.6 | 18.0 |
 | chain bandwidth (MHz) | at least 250 | 318 | 261 | 281 | 370 |
@@ -275,8 +291,8 @@ of xs0. VDD1 runs in a 4 um band on metal2 to metal5 over the loads, and VSS in 
 on metal4 and metal5 over the tails, strapped to the tap rail below them. Both bands are
 labelled on metal5 at the array's centre, where the core joins them, so neither carries more than
 half of the array's 8 mA for half of its 862 um. `make pictures` draws the two pictures below. Sizes are read from `scripts/chain_cells.py`,
-which also writes the slice's schematic with one device a finger, so the schematic and the
-extracted array carry the same mismatch draws.
+the chain's sizing calculation. The slice's schematic draws one device a finger, so the schematic
+and the extracted array carry the same mismatch draws.
 
 ![First preamplifier array](doc/pre1_array.png)
 
@@ -350,12 +366,13 @@ behind every locked row.
 | `model/` | `nesaf_model.sv`, the real-number model, `nesaf_adc.sv`, the model with the encoder, and their testbenches |
 | `rtl/` | `nesaf_encoder.sv`, the thermometer-to-Gray encoder, and `nesaf_encoder_cosim.sv`, its wrapper for d_cosim |
 | `flow/` | the encoder's ORFS configuration, constraints, timing script and `run_flow.py`, the flow bench |
-| `scripts/` | the command benches (`command_bench.py`: ramp, sine and sndr; `encoder_bench.py`), the block runs (`block_runs.py`), the model's runner (`model_run.py`, Icarus or Verilator) and quick look (`model_look.py`), measurement code (ramp, sine and offset post-processing), the offset budget, netlist generators, the layout picture (`layout_png.py`) |
+| `scripts/` | the command benches (`command_bench.py`: ramp, sine and sndr; `encoder_bench.py`), the block runs (`block_runs.py`), the model's runner (`model_run.py`, Icarus or Verilator) and quick look (`model_look.py`), measurement code (ramp, sine and offset post-processing), the offset budget, the sizing calculation and netlist generators, the datasheet's plots (`datasheet_plots.py`), the layout picture (`layout_png.py`) |
 | `crossings/` | `crossings.toml`, the configuration of `make crossings` |
 | `tests/` | pytest tests of the scripts; inputs in `tests/cases`, planted faults in `tests/faults` |
 | `doc/` | `design_review.rst`, `failures.md`, `crossings.md`, pictures of the first array's layout |
 
 Generated files say so in their first line and name their generator: `scripts/gen_core.py` writes
-`spice/nesaf_core.spice`, `benches/th_load.spice` and `benches/core_nodeset.spice`,
-`scripts/gen_ladder_sch.py` the ladder's schematic, and `scripts/chain_cells.py` the chain's
-schematics and `spice/nesaf_pre1_array.spice`.
+`spice/nesaf_core.spice`, `benches/th_load.spice` and `benches/core_nodeset.spice`, and
+`scripts/chain_cells.py` writes `spice/nesaf_pre1_array.spice`. The schematics are drawn by hand:
+`scripts/chain_cells.py` computes and prints the sizes of the first and second stages, the
+replica and the bias cell, and each schematic names the values that it takes from there.
