@@ -271,7 +271,10 @@ first array's configurations ran one run at a time and ended 14.2 (`signoff/pre1
 offset samples and ended 24.8 minutes in, the last offset 29.3 minutes in, and the taps, sndr,
 flow and comparator runs followed, the comparators last (36.5 to 44.0 minutes). The largest memory
 in use, sampled every 15 s with `free`, was 18,271 MiB of 24,101, 19 minutes in, with the four
-ramps, a sine, two offset samples and a first-array run in memory.
+ramps, a sine, two offset samples and a first-array run in memory. `.ci/run` of commit 62d6277,
+whose schematics are redrawn with the same netlists, passed in the same way in 37.6 minutes (2257
+s) with the same verdicts and at most 18,277 MiB in use; its ramps took 20.4 to 21.4 minutes
+against 24.5 to 24.8, so the same work varies by about a fifth on this host.
 
 ## First array layout
 
@@ -347,6 +350,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 | `make layout` | draws the first preamplifier array with Magic into `build/layout/nesaf_pre1_array.gds` |
 | `make test` | builds the netlists and the layout, runs the pytest tests, then `signoff run` on every configuration in `signoff/`: `signoff/nesaf.toml` six runs at a time, beside it `signoff/nesaf_sine.toml` and then the first array's two configurations, each one run at a time (about 18 GiB at most, see the Makefile) |
 | `make pictures` | draws the layout pictures in `doc/` from the GDS |
+| `python3 scripts/datasheet_plots.py --commit HASH --build build/signoff` | after `make test` of commit HASH, draws the datasheet's plots and their captions into `doc/plots`; it stops on a missing, partial or stale result |
 | `make -j4 crossings` | each block's shortest bench at the crossing corners of `crossings/crossings.toml`, outside CI, one make target a run (68 runs, about an hour at four at a time) |
 | `.ci/run` | installs what the tests use, runs `make test` and prints `signoff/pending` |
 
@@ -369,7 +373,7 @@ behind every locked row.
 | `scripts/` | the command benches (`command_bench.py`: ramp, sine and sndr; `encoder_bench.py`), the block runs (`block_runs.py`), the model's runner (`model_run.py`, Icarus or Verilator) and quick look (`model_look.py`), measurement code (ramp, sine and offset post-processing), the offset budget, the sizing calculation and netlist generators, the datasheet's plots (`datasheet_plots.py`), the layout picture (`layout_png.py`) |
 | `crossings/` | `crossings.toml`, the configuration of `make crossings` |
 | `tests/` | pytest tests of the scripts; inputs in `tests/cases`, planted faults in `tests/faults` |
-| `doc/` | `design_review.rst`, `failures.md`, `crossings.md`, pictures of the first array's layout |
+| `doc/` | `datasheet.md` with its plots in `doc/plots` (drawn by `scripts/datasheet_plots.py` from one CI run's results), `design_review.rst`, `failures.md`, `crossings.md`, pictures of the first array's layout |
 
 Generated files say so in their first line and name their generator: `scripts/gen_core.py` writes
 `spice/nesaf_core.spice`, `benches/th_load.spice` and `benches/core_nodeset.spice`, and
