@@ -38,7 +38,6 @@ NGSPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|si
                            r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                            r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
 
-# sndr: 1999 cycles in 4096 samples at 125 MS/s, inside the compressed range
 GRAY_BITS = 6
 ENCODER_READ_PERIODS = 2.0
 # The encoder runs on the ramp's saved waveforms in a second, digital ngspice run. With d_cosim in
@@ -48,6 +47,7 @@ REPLAY_DECK = "ramp_encoder.sp"
 REPLAY_TOLERANCE = 1e-4
 REPLAY_BAND = (0.05, 0.95)
 
+# sndr: 1999 cycles in 4096 samples at 125 MS/s, inside the compressed range
 SNDR_PERIOD = 8e-9
 SNDR_FIRST = 16e-9
 SNDR_VCM = 1.2
@@ -536,7 +536,7 @@ def encoder_errors(codes, words):
     codes, words = np.asarray(codes), np.asarray(words)
     if codes.shape != words.shape:
         raise BenchError(f"{words.size} encoder words for {codes.size} samples")
-    return int(np.count_nonzero(words != (codes ^ (codes >> 1))))
+    return int(np.count_nonzero(words != encoder_bench.gray(codes)))
 
 
 def print_figures(figures):

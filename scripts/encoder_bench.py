@@ -11,9 +11,10 @@ import time
 
 import numpy as np
 
-import model_run
 import bench_env
+import model_run
 import rawfile
+import thermometer
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PARAMS = ROOT / "tests" / "cases" / "model_tt.params"
@@ -230,15 +231,6 @@ def logic_levels(values, vddd):
     return levels
 
 
-def rising_edges(time_points, values, threshold):
-    """Interpolated instants at which values rise through threshold."""
-    above = values > threshold
-    crossings = np.flatnonzero(~above[:-1] & above[1:])
-    start, stop = values[crossings], values[crossings + 1]
-    return time_points[crossings] + (threshold - start) / (stop - start) * (time_points[crossings + 1]
-                                                                            - time_points[crossings])
-
-
 def cosim_compare(data, vddd):
     """Words compared and wrong in a d_cosim run: TH before each capturing fall against D after the latency."""
     names = ["clk", "rst_n", *[f"th{k}" for k in range(1, WIDTH + 1)], *[f"d{bit}" for bit in range(6)]]
@@ -248,8 +240,8 @@ def cosim_compare(data, vddd):
         raise BenchError(f"the raw file: {error}") from None
     time_points = vectors["time"]
 
-    edges = rising_edges(time_points, vectors["clk"], vddd / 2)
-    released = rising_edges(time_points, vectors["rst_n"], vddd / 2)
+    edges = thermometer.edges(time_points, vectors["clk"], vddd / 2, "rising")
+    released = thermometer.edges(time_points, vectors["rst_n"], vddd / 2, "rising")
     if len(released) != 1:
         raise BenchError(f"RST_N rises {len(released)} times, once expected")
     edges = edges[(edges > released[0]) & (edges + COSIM_CHECK_AFTER <= time_points[-1])]
