@@ -5,13 +5,128 @@ K {}
 V {}
 S {}
 E {}
-T {clock driver} 0 -300 0 0 0.3 0.3 {}
-C {iopin.sym} -200 -200 0 0 {name=p1 lab=VDDD}
-C {iopin.sym} -200 -160 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -200 -120 0 0 {name=p3 lab=CLK}
-C {opin.sym} -200 -80 0 0 {name=p4 lab=CK}
-C {opin.sym} -200 -40 0 0 {name=p5 lab=CKB}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
+T {M1 0.5/0.15: CK path input,
+light load on CLK
+M2 1/0.15: twice the nfet,
+for equal edges} 130 -120 0 0 0.2 0.2 {}
+T {M3 1.8/0.15: CK taper,
+fan-out 3.6
+M4 3.6/0.15: twice the nfet} 430 -120 0 0 0.2 0.2 {}
+T {M5 6.5/0.15 nf=2: CK taper,
+fan-out 3.6
+M6 13/0.15 nf=3: twice the nfet} 730 -120 0 0 0.2 0.2 {}
+T {M7 24/0.15 nf=6: drives 63 CK
+pins and the line
+M8 48/0.15 nf=12: twice the nfet} 1030 -120 0 0 0.2 0.2 {}
+T {estimate: about 0.8 mm of clock
+line along 63 comparators} 1240 -190 0 0 0.2 0.2 {}
+T {M9 0.5/0.15: CKB path input,
+as M1
+M10 1/0.15: twice the nfet} 130 480 0 0 0.2 0.2 {}
+T {M11 2.6/0.15: CKB taper,
+fan-out 5.2
+M12 5.2/0.15: twice the nfet} 430 480 0 0 0.2 0.2 {}
+T {M13 14/0.15 nf=4: drives 63 CKB pins
+Three stages against four, so CKB
+falls within 12 ps of CK rising
+M14 28/0.15 nf=7: twice the nfet} 730 480 0 0 0.2 0.2 {}
+T {estimate: about 0.8 mm of clock
+line along 63 comparators} 1240 410 0 0 0.2 0.2 {}
+T {clock driver} -200 -560 0 0 0.4 0.4 {}
+N 100 -360 100 -420 {lab=VDDD}
+N 100 -140 100 0 {lab=VSS}
+N 100 -330 140 -330 {lab=VDDD}
+N 100 -170 140 -170 {lab=VSS}
+N 60 -330 60 -250 {lab=CLK}
+N 60 -250 60 -170 {lab=CLK}
+N 100 -300 100 -250 {lab=CA1}
+N 100 -250 100 -200 {lab=CA1}
+N 400 -360 400 -420 {lab=VDDD}
+N 400 -140 400 0 {lab=VSS}
+N 400 -330 440 -330 {lab=VDDD}
+N 400 -170 440 -170 {lab=VSS}
+N 360 -330 360 -250 {lab=CA1}
+N 360 -250 360 -170 {lab=CA1}
+N 400 -300 400 -250 {lab=CA2}
+N 400 -250 400 -200 {lab=CA2}
+N 700 -360 700 -420 {lab=VDDD}
+N 700 -140 700 0 {lab=VSS}
+N 700 -330 740 -330 {lab=VDDD}
+N 700 -170 740 -170 {lab=VSS}
+N 660 -330 660 -250 {lab=CA2}
+N 660 -250 660 -170 {lab=CA2}
+N 700 -300 700 -250 {lab=CA3}
+N 700 -250 700 -200 {lab=CA3}
+N 1000 -360 1000 -420 {lab=VDDD}
+N 1000 -140 1000 0 {lab=VSS}
+N 1000 -330 1040 -330 {lab=VDDD}
+N 1000 -170 1040 -170 {lab=VSS}
+N 960 -330 960 -250 {lab=CA3}
+N 960 -250 960 -170 {lab=CA3}
+N 1000 -300 1000 -250 {lab=CK}
+N 1000 -250 1000 -200 {lab=CK}
+N 100 -250 360 -250 {lab=CA1}
+N 400 -250 660 -250 {lab=CA2}
+N 700 -250 960 -250 {lab=CA3}
+N 1000 -250 1200 -250 {lab=CK}
+N 1200 -250 1360 -250 {lab=CK}
+N 1200 -190 1200 0 {lab=VSS}
+N 100 240 100 180 {lab=VDDD}
+N 100 460 100 600 {lab=VSS}
+N 100 270 140 270 {lab=VDDD}
+N 100 430 140 430 {lab=VSS}
+N 60 270 60 350 {lab=CLK}
+N 60 350 60 430 {lab=CLK}
+N 100 300 100 350 {lab=CB1}
+N 100 350 100 400 {lab=CB1}
+N 400 240 400 180 {lab=VDDD}
+N 400 460 400 600 {lab=VSS}
+N 400 270 440 270 {lab=VDDD}
+N 400 430 440 430 {lab=VSS}
+N 360 270 360 350 {lab=CB1}
+N 360 350 360 430 {lab=CB1}
+N 400 300 400 350 {lab=CB2}
+N 400 350 400 400 {lab=CB2}
+N 700 240 700 180 {lab=VDDD}
+N 700 460 700 600 {lab=VSS}
+N 700 270 740 270 {lab=VDDD}
+N 700 430 740 430 {lab=VSS}
+N 660 270 660 350 {lab=CB2}
+N 660 350 660 430 {lab=CB2}
+N 700 300 700 350 {lab=CKB}
+N 700 350 700 400 {lab=CKB}
+N 100 350 360 350 {lab=CB1}
+N 400 350 660 350 {lab=CB2}
+N 700 350 1200 350 {lab=CKB}
+N 1200 350 1360 350 {lab=CKB}
+N 1200 410 1200 600 {lab=VSS}
+N -200 -420 100 -420 {lab=VDDD}
+N 100 -420 400 -420 {lab=VDDD}
+N 400 -420 700 -420 {lab=VDDD}
+N 700 -420 1000 -420 {lab=VDDD}
+N 100 0 400 0 {lab=VSS}
+N 400 0 700 0 {lab=VSS}
+N 700 0 1000 0 {lab=VSS}
+N 1000 0 1200 0 {lab=VSS}
+N 1200 0 1260 0 {lab=VSS}
+N 100 180 400 180 {lab=VDDD}
+N 400 180 700 180 {lab=VDDD}
+N 700 180 760 180 {lab=VDDD}
+N -200 600 100 600 {lab=VSS}
+N 100 600 400 600 {lab=VSS}
+N 400 600 700 600 {lab=VSS}
+N 700 600 1200 600 {lab=VSS}
+N -200 50 20 50 {lab=CLK}
+N 20 -250 20 50 {lab=CLK}
+N 20 50 20 350 {lab=CLK}
+N 20 -250 60 -250 {lab=CLK}
+N 20 350 60 350 {lab=CLK}
+C {iopin.sym} -200 -420 2 0 {name=p1 lab=VDDD}
+C {iopin.sym} -200 600 2 0 {name=p2 lab=VSS}
+C {ipin.sym} -200 50 0 0 {name=p3 lab=CLK}
+C {opin.sym} 1360 -250 0 0 {name=p4 lab=CK}
+C {opin.sym} 1360 350 0 0 {name=p5 lab=CKB}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -170 0 0 {name=M1
 L=0.15
 W=0.5
 nf=1
@@ -24,16 +139,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 20 -30 20 -50 {lab=CA1}
-C {lab_pin.sym} 20 -50 3 0 {name=l_20_-50 lab=CA1}
-N -20 0 -40 0 {lab=CLK}
-C {lab_pin.sym} -40 0 0 0 {name=l_-40_0 lab=CLK}
-N 20 30 20 50 {lab=VSS}
-C {lab_pin.sym} 20 50 1 0 {name=l_20_50 lab=VSS}
-N 20 0 40 0 {lab=VSS}
-C {lab_pin.sym} 40 0 2 0 {name=l_40_0 lab=VSS}
-T {0.5/0.15 nf=1: CK path input, light load on CLK} 60 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8.sym} 80 -330 0 0 {name=M2
 L=0.15
 W=1
 nf=1
@@ -46,16 +152,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 420 30 420 50 {lab=CA1}
-C {lab_pin.sym} 420 50 1 0 {name=l_420_50 lab=CA1}
-N 380 0 360 0 {lab=CLK}
-C {lab_pin.sym} 360 0 0 0 {name=l_360_0 lab=CLK}
-N 420 -30 420 -50 {lab=VDDD}
-C {lab_pin.sym} 420 -50 3 0 {name=l_420_-50 lab=VDDD}
-N 420 0 440 0 {lab=VDDD}
-C {lab_pin.sym} 440 0 2 0 {name=l_440_0 lab=VDDD}
-T {1/0.15 nf=1: twice the nfet for equal edges} 460 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 380 -170 0 0 {name=M3
 L=0.15
 W=1.8
 nf=1
@@ -68,16 +165,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 820 -30 820 -50 {lab=CA2}
-C {lab_pin.sym} 820 -50 3 0 {name=l_820_-50 lab=CA2}
-N 780 0 760 0 {lab=CA1}
-C {lab_pin.sym} 760 0 0 0 {name=l_760_0 lab=CA1}
-N 820 30 820 50 {lab=VSS}
-C {lab_pin.sym} 820 50 1 0 {name=l_820_50 lab=VSS}
-N 820 0 840 0 {lab=VSS}
-C {lab_pin.sym} 840 0 2 0 {name=l_840_0 lab=VSS}
-T {1.8/0.15 nf=1: CK taper, fan-out 3.6} 860 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8.sym} 380 -330 0 0 {name=M4
 L=0.15
 W=3.6
 nf=1
@@ -90,16 +178,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 1220 30 1220 50 {lab=CA2}
-C {lab_pin.sym} 1220 50 1 0 {name=l_1220_50 lab=CA2}
-N 1180 0 1160 0 {lab=CA1}
-C {lab_pin.sym} 1160 0 0 0 {name=l_1160_0 lab=CA1}
-N 1220 -30 1220 -50 {lab=VDDD}
-C {lab_pin.sym} 1220 -50 3 0 {name=l_1220_-50 lab=VDDD}
-N 1220 0 1240 0 {lab=VDDD}
-C {lab_pin.sym} 1240 0 2 0 {name=l_1240_0 lab=VDDD}
-T {3.6/0.15 nf=1: twice the nfet for equal edges} 1260 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5
+C {sky130_fd_pr/nfet_01v8.sym} 680 -170 0 0 {name=M5
 L=0.15
 W=6.5
 nf=2
@@ -112,16 +191,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 1620 -30 1620 -50 {lab=CA3}
-C {lab_pin.sym} 1620 -50 3 0 {name=l_1620_-50 lab=CA3}
-N 1580 0 1560 0 {lab=CA2}
-C {lab_pin.sym} 1560 0 0 0 {name=l_1560_0 lab=CA2}
-N 1620 30 1620 50 {lab=VSS}
-C {lab_pin.sym} 1620 50 1 0 {name=l_1620_50 lab=VSS}
-N 1620 0 1640 0 {lab=VSS}
-C {lab_pin.sym} 1640 0 2 0 {name=l_1640_0 lab=VSS}
-T {6.5/0.15 nf=2: CK taper, fan-out 3.6} 1660 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M6
+C {sky130_fd_pr/pfet_01v8.sym} 680 -330 0 0 {name=M6
 L=0.15
 W=13
 nf=3
@@ -134,16 +204,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 2020 30 2020 50 {lab=CA3}
-C {lab_pin.sym} 2020 50 1 0 {name=l_2020_50 lab=CA3}
-N 1980 0 1960 0 {lab=CA2}
-C {lab_pin.sym} 1960 0 0 0 {name=l_1960_0 lab=CA2}
-N 2020 -30 2020 -50 {lab=VDDD}
-C {lab_pin.sym} 2020 -50 3 0 {name=l_2020_-50 lab=VDDD}
-N 2020 0 2040 0 {lab=VDDD}
-C {lab_pin.sym} 2040 0 2 0 {name=l_2040_0 lab=VDDD}
-T {13/0.15 nf=3: twice the nfet for equal edges} 2060 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M7
+C {sky130_fd_pr/nfet_01v8.sym} 980 -170 0 0 {name=M7
 L=0.15
 W=24
 nf=6
@@ -156,16 +217,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 20 220 20 200 {lab=CK}
-C {lab_pin.sym} 20 200 3 0 {name=l_20_200 lab=CK}
-N -20 250 -40 250 {lab=CA3}
-C {lab_pin.sym} -40 250 0 0 {name=l_-40_250 lab=CA3}
-N 20 280 20 300 {lab=VSS}
-C {lab_pin.sym} 20 300 1 0 {name=l_20_300 lab=VSS}
-N 20 250 40 250 {lab=VSS}
-C {lab_pin.sym} 40 250 2 0 {name=l_40_250 lab=VSS}
-T {24/0.15 nf=6: drives 63 CK pins and the line} 60 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=M8
+C {sky130_fd_pr/pfet_01v8.sym} 980 -330 0 0 {name=M8
 L=0.15
 W=48
 nf=12
@@ -178,16 +230,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 420 280 420 300 {lab=CK}
-C {lab_pin.sym} 420 300 1 0 {name=l_420_300 lab=CK}
-N 380 250 360 250 {lab=CA3}
-C {lab_pin.sym} 360 250 0 0 {name=l_360_250 lab=CA3}
-N 420 220 420 200 {lab=VDDD}
-C {lab_pin.sym} 420 200 3 0 {name=l_420_200 lab=VDDD}
-N 420 250 440 250 {lab=VDDD}
-C {lab_pin.sym} 440 250 2 0 {name=l_440_250 lab=VDDD}
-T {48/0.15 nf=12: twice the nfet for equal edges} 460 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=M9
+C {sky130_fd_pr/nfet_01v8.sym} 80 430 0 0 {name=M9
 L=0.15
 W=0.5
 nf=1
@@ -200,16 +243,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 820 220 820 200 {lab=CB1}
-C {lab_pin.sym} 820 200 3 0 {name=l_820_200 lab=CB1}
-N 780 250 760 250 {lab=CLK}
-C {lab_pin.sym} 760 250 0 0 {name=l_760_250 lab=CLK}
-N 820 280 820 300 {lab=VSS}
-C {lab_pin.sym} 820 300 1 0 {name=l_820_300 lab=VSS}
-N 820 250 840 250 {lab=VSS}
-C {lab_pin.sym} 840 250 2 0 {name=l_840_250 lab=VSS}
-T {0.5/0.15 nf=1: CKB path input, as A1} 860 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=M10
+C {sky130_fd_pr/pfet_01v8.sym} 80 270 0 0 {name=M10
 L=0.15
 W=1
 nf=1
@@ -222,16 +256,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 1220 280 1220 300 {lab=CB1}
-C {lab_pin.sym} 1220 300 1 0 {name=l_1220_300 lab=CB1}
-N 1180 250 1160 250 {lab=CLK}
-C {lab_pin.sym} 1160 250 0 0 {name=l_1160_250 lab=CLK}
-N 1220 220 1220 200 {lab=VDDD}
-C {lab_pin.sym} 1220 200 3 0 {name=l_1220_200 lab=VDDD}
-N 1220 250 1240 250 {lab=VDDD}
-C {lab_pin.sym} 1240 250 2 0 {name=l_1240_250 lab=VDDD}
-T {1/0.15 nf=1: twice the nfet for equal edges} 1260 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 250 0 0 {name=M11
+C {sky130_fd_pr/nfet_01v8.sym} 380 430 0 0 {name=M11
 L=0.15
 W=2.6
 nf=1
@@ -244,16 +269,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 1620 220 1620 200 {lab=CB2}
-C {lab_pin.sym} 1620 200 3 0 {name=l_1620_200 lab=CB2}
-N 1580 250 1560 250 {lab=CB1}
-C {lab_pin.sym} 1560 250 0 0 {name=l_1560_250 lab=CB1}
-N 1620 280 1620 300 {lab=VSS}
-C {lab_pin.sym} 1620 300 1 0 {name=l_1620_300 lab=VSS}
-N 1620 250 1640 250 {lab=VSS}
-C {lab_pin.sym} 1640 250 2 0 {name=l_1640_250 lab=VSS}
-T {2.6/0.15 nf=1: CKB taper, fan-out 5.2} 1660 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 250 0 0 {name=M12
+C {sky130_fd_pr/pfet_01v8.sym} 380 270 0 0 {name=M12
 L=0.15
 W=5.2
 nf=1
@@ -266,16 +282,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 2020 280 2020 300 {lab=CB2}
-C {lab_pin.sym} 2020 300 1 0 {name=l_2020_300 lab=CB2}
-N 1980 250 1960 250 {lab=CB1}
-C {lab_pin.sym} 1960 250 0 0 {name=l_1960_250 lab=CB1}
-N 2020 220 2020 200 {lab=VDDD}
-C {lab_pin.sym} 2020 200 3 0 {name=l_2020_200 lab=VDDD}
-N 2020 250 2040 250 {lab=VDDD}
-C {lab_pin.sym} 2040 250 2 0 {name=l_2040_250 lab=VDDD}
-T {5.2/0.15 nf=1: twice the nfet for equal edges} 2060 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M13
+C {sky130_fd_pr/nfet_01v8.sym} 680 430 0 0 {name=M13
 L=0.15
 W=14
 nf=4
@@ -288,16 +295,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 20 470 20 450 {lab=CKB}
-C {lab_pin.sym} 20 450 3 0 {name=l_20_450 lab=CKB}
-N -20 500 -40 500 {lab=CB2}
-C {lab_pin.sym} -40 500 0 0 {name=l_-40_500 lab=CB2}
-N 20 530 20 550 {lab=VSS}
-C {lab_pin.sym} 20 550 1 0 {name=l_20_550 lab=VSS}
-N 20 500 40 500 {lab=VSS}
-C {lab_pin.sym} 40 500 2 0 {name=l_40_500 lab=VSS}
-T {14/0.15 nf=4: drives 63 CKB pins; three stages against four, so CKB falls within 12 ps of CK rising} 60 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=M14
+C {sky130_fd_pr/pfet_01v8.sym} 680 270 0 0 {name=M14
 L=0.15
 W=28
 nf=7
@@ -310,32 +308,34 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 420 530 420 550 {lab=CKB}
-C {lab_pin.sym} 420 550 1 0 {name=l_420_550 lab=CKB}
-N 380 500 360 500 {lab=CB2}
-C {lab_pin.sym} 360 500 0 0 {name=l_360_500 lab=CB2}
-N 420 470 420 450 {lab=VDDD}
-C {lab_pin.sym} 420 450 3 0 {name=l_420_450 lab=VDDD}
-N 420 500 440 500 {lab=VDDD}
-C {lab_pin.sym} 440 500 2 0 {name=l_440_500 lab=VDDD}
-T {28/0.15 nf=7: twice the nfet for equal edges} 460 525 0 0 0.2 0.2 {}
-C {capa.sym} 800 500 0 0 {name=C1
+C {capa.sym} 1200 -220 0 0 {name=C1
 m=1
 value=100f
 footprint=1206
 device="ceramic capacitor"}
-N 800 470 800 450 {lab=CK}
-C {lab_pin.sym} 800 450 3 0 {name=l_800_450 lab=CK}
-N 800 530 800 550 {lab=VSS}
-C {lab_pin.sym} 800 550 1 0 {name=l_800_550 lab=VSS}
-T {estimate: about 0.8 mm of clock line along 63 comparators} 830 490 0 0 0.2 0.2 {}
-C {capa.sym} 1200 500 0 0 {name=C2
+C {capa.sym} 1200 380 0 0 {name=C2
 m=1
 value=100f
 footprint=1206
 device="ceramic capacitor"}
-N 1200 470 1200 450 {lab=CKB}
-C {lab_pin.sym} 1200 450 3 0 {name=l_1200_450 lab=CKB}
-N 1200 530 1200 550 {lab=VSS}
-C {lab_pin.sym} 1200 550 1 0 {name=l_1200_550 lab=VSS}
-T {estimate: about 0.8 mm of clock line along 63 comparators} 1230 490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 140 -330 0 1 {name=l1 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 140 -170 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 -330 0 1 {name=l3 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 440 -170 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 -330 0 1 {name=l5 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 740 -170 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 -330 0 1 {name=l7 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1040 -170 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 240 -250 0 0 {name=l9 sig_type=std_logic lab=CA1}
+C {lab_wire.sym} 540 -250 0 0 {name=l10 sig_type=std_logic lab=CA2}
+C {lab_wire.sym} 840 -250 0 0 {name=l11 sig_type=std_logic lab=CA3}
+C {lab_pin.sym} 140 270 0 1 {name=l12 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 140 430 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 270 0 1 {name=l14 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 440 430 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 270 0 1 {name=l16 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 740 430 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 240 350 0 0 {name=l18 sig_type=std_logic lab=CB1}
+C {lab_wire.sym} 540 350 0 0 {name=l19 sig_type=std_logic lab=CB2}
+C {lab_pin.sym} 1260 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 180 0 1 {name=l21 sig_type=std_logic lab=VDDD}

@@ -5,15 +5,183 @@ K {}
 V {}
 S {}
 E {}
-T {double-tail comparator and SR latch} 0 -300 0 0 0.3 0.3 {}
-C {iopin.sym} -200 -200 0 0 {name=p1 lab=VDDD}
-C {iopin.sym} -200 -160 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -200 -120 0 0 {name=p3 lab=INP}
-C {ipin.sym} -200 -80 0 0 {name=p4 lab=INN}
-C {ipin.sym} -200 -40 0 0 {name=p5 lab=CK}
-C {ipin.sym} -200 0 0 0 {name=p6 lab=CKB}
-C {opin.sym} -200 40 0 0 {name=p7 lab=TH}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
+T {double-tail comparator and SR latch} -100 -640 0 0 0.4 0.4 {}
+T {M4, M5 0.6/0.15: reset FP and FN
+to VDDD well within the low phase} 480 -250 0 0 0.2 0.2 {}
+T {M1, M2 3/0.15: sigma_Vt 11.8 mV
+differential, inside the offset budget} -80 10 0 0 0.2 0.2 {}
+T {M3 0.6/0.15: narrow on purpose, so the
+pair integrates at a higher gm/Id
+and masks the latch offset} 440 170 0 0 0.2 0.2 {}
+T {M12 2/0.15: latch tail, regenerates
+within 0.3 ns at ss_hot} 1180 -455 0 0 0.2 0.2 {}
+T {M10, M11 1.5/0.15: latch pfets} 1200 -240 0 0 0.2 0.2 {}
+T {M8, M9 1/0.15: latch nfets} 1200 60 0 0 0.2 0.2 {}
+T {M6, M7 2/0.15: hold OP and ON
+low until FP and FN fall,
+wide for matching} 720 60 0 0 0.2 0.2 {}
+T {M17, M18 0.42/0.15,
+M19, M20 1/0.15: NOR of
+OP and Q, pfets in series} 1680 60 0 0 0.2 0.2 {}
+T {M13, M14 0.42/0.15,
+M15, M16 1/0.15: NOR of
+ON and QB, pfets in series} 2080 60 0 0 0.2 0.2 {}
+T {M23, M24: dummy inverter,
+loads Q as the output
+inverter loads QB} 2480 -390 0 0 0.2 0.2 {}
+T {M21 0.42/0.15: minimum, so that TH
+still holds 0.2 ns after CK at ff_hot
+M22 0.84/0.15} 2740 -390 0 0 0.2 0.2 {}
+T {estimate: TH route to
+the encoder's register,
+about 0.2 mm} 2860 -50 0 0 0.2 0.2 {}
+N 220 -320 220 -500 {lab=VDDD}
+N 440 -320 440 -500 {lab=VDDD}
+N 220 -290 180 -290 {lab=VDDD}
+N 440 -290 480 -290 {lab=VDDD}
+N 260 -290 400 -290 {lab=CK}
+N 220 80 260 80 {lab=VSS}
+N 440 80 400 80 {lab=VSS}
+N -100 80 180 80 {lab=INP}
+N 480 80 560 80 {lab=INN}
+N 220 -260 220 -120 {lab=FP}
+N 220 -120 220 50 {lab=FP}
+N 220 -120 160 -120 {lab=FP}
+N 440 -260 440 0 {lab=FN}
+N 440 0 440 50 {lab=FN}
+N 220 110 220 150 {lab=TS}
+N 220 150 330 150 {lab=TS}
+N 330 150 440 150 {lab=TS}
+N 440 150 440 110 {lab=TS}
+N 330 150 330 190 {lab=TS}
+N -100 220 290 220 {lab=CK}
+N 330 220 370 220 {lab=VSS}
+N 330 250 330 300 {lab=VSS}
+N 440 0 660 0 {lab=FN}
+N 700 0 740 0 {lab=VSS}
+N 700 30 700 300 {lab=VSS}
+N 940 -290 900 -290 {lab=VDDD}
+N 940 0 900 0 {lab=VSS}
+N 1160 -290 1200 -290 {lab=VDDD}
+N 1160 0 1200 0 {lab=VSS}
+N 940 30 940 300 {lab=VSS}
+N 1160 30 1160 300 {lab=VSS}
+N 940 -260 940 -180 {lab=ON}
+N 940 -180 940 -80 {lab=ON}
+N 940 -80 940 -30 {lab=ON}
+N 1160 -260 1160 -120 {lab=OP}
+N 1160 -120 1160 -80 {lab=OP}
+N 1160 -80 1160 -30 {lab=OP}
+N 980 -290 980 -120 {lab=OP}
+N 980 -120 980 0 {lab=OP}
+N 1120 -290 1120 -180 {lab=ON}
+N 1120 -180 1120 0 {lab=ON}
+N 940 -180 1120 -180 {lab=ON}
+N 980 -120 1160 -120 {lab=OP}
+N 700 -30 700 -80 {lab=ON}
+N 700 -80 940 -80 {lab=ON}
+N 1380 -30 1380 -80 {lab=OP}
+N 1380 -80 1160 -80 {lab=OP}
+N 1420 0 1450 0 {lab=FP}
+N 1380 0 1340 0 {lab=VSS}
+N 1380 30 1380 300 {lab=VSS}
+N 940 -320 940 -360 {lab=TL}
+N 940 -360 1050 -360 {lab=TL}
+N 1050 -360 1160 -360 {lab=TL}
+N 1160 -360 1160 -320 {lab=TL}
+N 1050 -360 1050 -400 {lab=TL}
+N 950 -430 1010 -430 {lab=CKB}
+N 1050 -430 1090 -430 {lab=VDDD}
+N 1050 -460 1050 -500 {lab=VDDD}
+N 1660 -410 1660 -500 {lab=VDDD}
+N 1660 -380 1700 -380 {lab=VDDD}
+N 1660 -260 1620 -260 {lab=VDDD}
+N 1660 0 1700 0 {lab=VSS}
+N 1860 0 1820 0 {lab=VSS}
+N 1660 30 1660 300 {lab=VSS}
+N 1860 30 1860 300 {lab=VSS}
+N 1660 -350 1660 -290 {lab=QBX}
+N 1160 -120 1540 -120 {lab=OP}
+N 1540 -380 1540 -120 {lab=OP}
+N 1540 -120 1540 0 {lab=OP}
+N 1540 -380 1620 -380 {lab=OP}
+N 1540 0 1620 0 {lab=OP}
+N 1660 -230 1660 -150 {lab=QB}
+N 1660 -150 1660 -80 {lab=QB}
+N 1660 -80 1660 -30 {lab=QB}
+N 1860 -30 1860 -80 {lab=QB}
+N 1860 -80 1660 -80 {lab=QB}
+N 1700 -260 1900 -260 {lab=Q}
+N 1900 -260 1900 -200 {lab=Q}
+N 1900 -200 1900 0 {lab=Q}
+N 2060 -410 2060 -500 {lab=VDDD}
+N 2060 -380 2020 -380 {lab=VDDD}
+N 2060 -260 2100 -260 {lab=VDDD}
+N 2060 0 2100 0 {lab=VSS}
+N 2260 0 2220 0 {lab=VSS}
+N 2060 30 2060 300 {lab=VSS}
+N 2260 30 2260 300 {lab=VSS}
+N 2060 -350 2060 -290 {lab=QX}
+N 2100 -380 2130 -380 {lab=ON}
+N 2300 0 2330 0 {lab=ON}
+N 2020 -260 2020 -150 {lab=QB}
+N 2020 -150 2020 0 {lab=QB}
+N 1660 -150 2020 -150 {lab=QB}
+N 2060 -230 2060 -200 {lab=Q}
+N 2060 -200 2060 -80 {lab=Q}
+N 2060 -80 2060 -30 {lab=Q}
+N 2260 -30 2260 -80 {lab=Q}
+N 2260 -80 2060 -80 {lab=Q}
+N 2060 -200 1900 -200 {lab=Q}
+N 2460 -290 2460 -500 {lab=VDDD}
+N 2460 30 2460 300 {lab=VSS}
+N 2460 -260 2500 -260 {lab=VDDD}
+N 2460 0 2500 0 {lab=VSS}
+N 2420 -260 2420 -200 {lab=Q}
+N 2420 -200 2420 0 {lab=Q}
+N 2060 -200 2420 -200 {lab=Q}
+N 2460 -230 2460 -100 {lab=QD}
+N 2460 -100 2460 -30 {lab=QD}
+N 2460 -100 2500 -100 {lab=QD}
+N 2720 -290 2720 -500 {lab=VDDD}
+N 2720 30 2720 300 {lab=VSS}
+N 2720 -260 2760 -260 {lab=VDDD}
+N 2720 0 2760 0 {lab=VSS}
+N 2680 -260 2680 -200 {lab=QB}
+N 2680 -200 2680 0 {lab=QB}
+N 2680 -200 2620 -200 {lab=QB}
+N 2720 -230 2720 -130 {lab=TH}
+N 2720 -130 2720 -30 {lab=TH}
+N 2720 -130 2840 -130 {lab=TH}
+N 2840 -130 2960 -130 {lab=TH}
+N 2840 -70 2840 300 {lab=VSS}
+N -100 -500 220 -500 {lab=VDDD}
+N 220 -500 440 -500 {lab=VDDD}
+N 440 -500 1050 -500 {lab=VDDD}
+N 1050 -500 1660 -500 {lab=VDDD}
+N 1660 -500 2060 -500 {lab=VDDD}
+N 2060 -500 2460 -500 {lab=VDDD}
+N 2460 -500 2720 -500 {lab=VDDD}
+N -100 300 330 300 {lab=VSS}
+N 330 300 700 300 {lab=VSS}
+N 700 300 940 300 {lab=VSS}
+N 940 300 1160 300 {lab=VSS}
+N 1160 300 1380 300 {lab=VSS}
+N 1380 300 1660 300 {lab=VSS}
+N 1660 300 1860 300 {lab=VSS}
+N 1860 300 2060 300 {lab=VSS}
+N 2060 300 2260 300 {lab=VSS}
+N 2260 300 2460 300 {lab=VSS}
+N 2460 300 2720 300 {lab=VSS}
+N 2720 300 2840 300 {lab=VSS}
+C {iopin.sym} -100 -500 2 0 {name=p1 lab=VDDD}
+C {iopin.sym} -100 300 2 0 {name=p2 lab=VSS}
+C {ipin.sym} -100 80 0 0 {name=p3 lab=INP}
+C {ipin.sym} 560 80 2 0 {name=p4 lab=INN}
+C {ipin.sym} -100 220 0 0 {name=p5 lab=CK}
+C {ipin.sym} 950 -430 0 0 {name=p6 lab=CKB}
+C {opin.sym} 2960 -130 0 0 {name=p7 lab=TH}
+C {sky130_fd_pr/nfet_01v8.sym} 200 80 0 0 {name=M1
 L=0.15
 W=3
 nf=1
@@ -26,16 +194,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 20 -30 20 -50 {lab=FP}
-C {lab_pin.sym} 20 -50 3 0 {name=l_20_-50 lab=FP}
-N -20 0 -40 0 {lab=INP}
-C {lab_pin.sym} -40 0 0 0 {name=l_-40_0 lab=INP}
-N 20 30 20 50 {lab=TS}
-C {lab_pin.sym} 20 50 1 0 {name=l_20_50 lab=TS}
-N 20 0 40 0 {lab=VSS}
-C {lab_pin.sym} 40 0 2 0 {name=l_40_0 lab=VSS}
-T {3/0.15: sigma_Vt 11.8 mV differential, inside the offset budget} 60 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 460 80 0 1 {name=M2
 L=0.15
 W=3
 nf=1
@@ -48,16 +207,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 420 -30 420 -50 {lab=FN}
-C {lab_pin.sym} 420 -50 3 0 {name=l_420_-50 lab=FN}
-N 380 0 360 0 {lab=INN}
-C {lab_pin.sym} 360 0 0 0 {name=l_360_0 lab=INN}
-N 420 30 420 50 {lab=TS}
-C {lab_pin.sym} 420 50 1 0 {name=l_420_50 lab=TS}
-N 420 0 440 0 {lab=VSS}
-C {lab_pin.sym} 440 0 2 0 {name=l_440_0 lab=VSS}
-T {3/0.15: matched to M1} 460 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8.sym} 310 220 0 0 {name=M3
 L=0.15
 W=0.6
 nf=1
@@ -70,16 +220,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 820 -30 820 -50 {lab=TS}
-C {lab_pin.sym} 820 -50 3 0 {name=l_820_-50 lab=TS}
-N 780 0 760 0 {lab=CK}
-C {lab_pin.sym} 760 0 0 0 {name=l_760_0 lab=CK}
-N 820 30 820 50 {lab=VSS}
-C {lab_pin.sym} 820 50 1 0 {name=l_820_50 lab=VSS}
-N 820 0 840 0 {lab=VSS}
-C {lab_pin.sym} 840 0 2 0 {name=l_840_0 lab=VSS}
-T {0.6/0.15: narrow on purpose, so the pair integrates at a higher gm/Id and masks the latch offset} 860 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8.sym} 240 -290 0 1 {name=M4
 L=0.15
 W=0.6
 nf=1
@@ -92,16 +233,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 1220 30 1220 50 {lab=FP}
-C {lab_pin.sym} 1220 50 1 0 {name=l_1220_50 lab=FP}
-N 1180 0 1160 0 {lab=CK}
-C {lab_pin.sym} 1160 0 0 0 {name=l_1160_0 lab=CK}
-N 1220 -30 1220 -50 {lab=VDDD}
-C {lab_pin.sym} 1220 -50 3 0 {name=l_1220_-50 lab=VDDD}
-N 1220 0 1240 0 {lab=VDDD}
-C {lab_pin.sym} 1240 0 2 0 {name=l_1240_0 lab=VDDD}
-T {0.6/0.15: resets FP to VDDD well within the low phase} 1260 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8.sym} 420 -290 0 0 {name=M5
 L=0.15
 W=0.6
 nf=1
@@ -114,16 +246,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 1620 30 1620 50 {lab=FN}
-C {lab_pin.sym} 1620 50 1 0 {name=l_1620_50 lab=FN}
-N 1580 0 1560 0 {lab=CK}
-C {lab_pin.sym} 1560 0 0 0 {name=l_1560_0 lab=CK}
-N 1620 -30 1620 -50 {lab=VDDD}
-C {lab_pin.sym} 1620 -50 3 0 {name=l_1620_-50 lab=VDDD}
-N 1620 0 1640 0 {lab=VDDD}
-C {lab_pin.sym} 1640 0 2 0 {name=l_1640_0 lab=VDDD}
-T {0.6/0.15: matched to M4} 1660 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M6
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 1 {name=M6
 L=0.15
 W=2
 nf=1
@@ -136,16 +259,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 2020 -30 2020 -50 {lab=OP}
-C {lab_pin.sym} 2020 -50 3 0 {name=l_2020_-50 lab=OP}
-N 1980 0 1960 0 {lab=FP}
-C {lab_pin.sym} 1960 0 0 0 {name=l_1960_0 lab=FP}
-N 2020 30 2020 50 {lab=VSS}
-C {lab_pin.sym} 2020 50 1 0 {name=l_2020_50 lab=VSS}
-N 2020 0 2040 0 {lab=VSS}
-C {lab_pin.sym} 2040 0 2 0 {name=l_2040_0 lab=VSS}
-T {2/0.15: holds OP low until FP falls; wide for matching} 2060 25 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M7
+C {sky130_fd_pr/nfet_01v8.sym} 680 0 0 0 {name=M7
 L=0.15
 W=2
 nf=1
@@ -158,16 +272,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 20 220 20 200 {lab=ON}
-C {lab_pin.sym} 20 200 3 0 {name=l_20_200 lab=ON}
-N -20 250 -40 250 {lab=FN}
-C {lab_pin.sym} -40 250 0 0 {name=l_-40_250 lab=FN}
-N 20 280 20 300 {lab=VSS}
-C {lab_pin.sym} 20 300 1 0 {name=l_20_300 lab=VSS}
-N 20 250 40 250 {lab=VSS}
-C {lab_pin.sym} 40 250 2 0 {name=l_40_250 lab=VSS}
-T {2/0.15: matched to M6} 60 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M8
+C {sky130_fd_pr/nfet_01v8.sym} 1140 0 0 0 {name=M8
 L=0.15
 W=1
 nf=1
@@ -180,16 +285,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 420 220 420 200 {lab=OP}
-C {lab_pin.sym} 420 200 3 0 {name=l_420_200 lab=OP}
-N 380 250 360 250 {lab=ON}
-C {lab_pin.sym} 360 250 0 0 {name=l_360_250 lab=ON}
-N 420 280 420 300 {lab=VSS}
-C {lab_pin.sym} 420 300 1 0 {name=l_420_300 lab=VSS}
-N 420 250 440 250 {lab=VSS}
-C {lab_pin.sym} 440 250 2 0 {name=l_440_250 lab=VSS}
-T {1/0.15: latch nfet} 460 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=M9
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 1 {name=M9
 L=0.15
 W=1
 nf=1
@@ -202,16 +298,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 820 220 820 200 {lab=ON}
-C {lab_pin.sym} 820 200 3 0 {name=l_820_200 lab=ON}
-N 780 250 760 250 {lab=OP}
-C {lab_pin.sym} 760 250 0 0 {name=l_760_250 lab=OP}
-N 820 280 820 300 {lab=VSS}
-C {lab_pin.sym} 820 300 1 0 {name=l_820_300 lab=VSS}
-N 820 250 840 250 {lab=VSS}
-C {lab_pin.sym} 840 250 2 0 {name=l_840_250 lab=VSS}
-T {1/0.15: latch nfet} 860 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 250 0 0 {name=M10
+C {sky130_fd_pr/pfet_01v8.sym} 1140 -290 0 0 {name=M10
 L=0.15
 W=1.5
 nf=1
@@ -224,16 +311,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 1220 280 1220 300 {lab=OP}
-C {lab_pin.sym} 1220 300 1 0 {name=l_1220_300 lab=OP}
-N 1180 250 1160 250 {lab=ON}
-C {lab_pin.sym} 1160 250 0 0 {name=l_1160_250 lab=ON}
-N 1220 220 1220 200 {lab=TL}
-C {lab_pin.sym} 1220 200 3 0 {name=l_1220_200 lab=TL}
-N 1220 250 1240 250 {lab=VDDD}
-C {lab_pin.sym} 1240 250 2 0 {name=l_1240_250 lab=VDDD}
-T {1.5/0.15: latch pfet} 1260 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 250 0 0 {name=M11
+C {sky130_fd_pr/pfet_01v8.sym} 960 -290 0 1 {name=M11
 L=0.15
 W=1.5
 nf=1
@@ -246,16 +324,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 1620 280 1620 300 {lab=ON}
-C {lab_pin.sym} 1620 300 1 0 {name=l_1620_300 lab=ON}
-N 1580 250 1560 250 {lab=OP}
-C {lab_pin.sym} 1560 250 0 0 {name=l_1560_250 lab=OP}
-N 1620 220 1620 200 {lab=TL}
-C {lab_pin.sym} 1620 200 3 0 {name=l_1620_200 lab=TL}
-N 1620 250 1640 250 {lab=VDDD}
-C {lab_pin.sym} 1640 250 2 0 {name=l_1640_250 lab=VDDD}
-T {1.5/0.15: latch pfet} 1660 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 250 0 0 {name=M12
+C {sky130_fd_pr/pfet_01v8.sym} 1030 -430 0 0 {name=M12
 L=0.15
 W=2
 nf=1
@@ -268,16 +337,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 2020 280 2020 300 {lab=TL}
-C {lab_pin.sym} 2020 300 1 0 {name=l_2020_300 lab=TL}
-N 1980 250 1960 250 {lab=CKB}
-C {lab_pin.sym} 1960 250 0 0 {name=l_1960_250 lab=CKB}
-N 2020 220 2020 200 {lab=VDDD}
-C {lab_pin.sym} 2020 200 3 0 {name=l_2020_200 lab=VDDD}
-N 2020 250 2040 250 {lab=VDDD}
-C {lab_pin.sym} 2040 250 2 0 {name=l_2040_250 lab=VDDD}
-T {2/0.15: latch tail, regenerates within 0.3 ns at ss_hot} 2060 275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=M13
+C {sky130_fd_pr/nfet_01v8.sym} 2280 0 0 1 {name=M13
 L=0.15
 W=0.42
 nf=1
@@ -290,16 +350,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 20 470 20 450 {lab=Q}
-C {lab_pin.sym} 20 450 3 0 {name=l_20_450 lab=Q}
-N -20 500 -40 500 {lab=ON}
-C {lab_pin.sym} -40 500 0 0 {name=l_-40_500 lab=ON}
-N 20 530 20 550 {lab=VSS}
-C {lab_pin.sym} 20 550 1 0 {name=l_20_550 lab=VSS}
-N 20 500 40 500 {lab=VSS}
-C {lab_pin.sym} 40 500 2 0 {name=l_40_500 lab=VSS}
-T {0.42/0.15: NOR} 60 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M14
+C {sky130_fd_pr/nfet_01v8.sym} 2040 0 0 0 {name=M14
 L=0.15
 W=0.42
 nf=1
@@ -312,16 +363,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 420 470 420 450 {lab=Q}
-C {lab_pin.sym} 420 450 3 0 {name=l_420_450 lab=Q}
-N 380 500 360 500 {lab=QB}
-C {lab_pin.sym} 360 500 0 0 {name=l_360_500 lab=QB}
-N 420 530 420 550 {lab=VSS}
-C {lab_pin.sym} 420 550 1 0 {name=l_420_550 lab=VSS}
-N 420 500 440 500 {lab=VSS}
-C {lab_pin.sym} 440 500 2 0 {name=l_440_500 lab=VSS}
-T {0.42/0.15: NOR} 460 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=M15
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -380 0 1 {name=M15
 L=0.15
 W=1
 nf=1
@@ -334,16 +376,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 820 530 820 550 {lab=QX}
-C {lab_pin.sym} 820 550 1 0 {name=l_820_550 lab=QX}
-N 780 500 760 500 {lab=ON}
-C {lab_pin.sym} 760 500 0 0 {name=l_760_500 lab=ON}
-N 820 470 820 450 {lab=VDDD}
-C {lab_pin.sym} 820 450 3 0 {name=l_820_450 lab=VDDD}
-N 820 500 840 500 {lab=VDDD}
-C {lab_pin.sym} 840 500 2 0 {name=l_840_500 lab=VDDD}
-T {1/0.15: NOR, series pair} 860 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=M16
+C {sky130_fd_pr/pfet_01v8.sym} 2040 -260 0 0 {name=M16
 L=0.15
 W=1
 nf=1
@@ -356,16 +389,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 1220 530 1220 550 {lab=Q}
-C {lab_pin.sym} 1220 550 1 0 {name=l_1220_550 lab=Q}
-N 1180 500 1160 500 {lab=QB}
-C {lab_pin.sym} 1160 500 0 0 {name=l_1160_500 lab=QB}
-N 1220 470 1220 450 {lab=QX}
-C {lab_pin.sym} 1220 450 3 0 {name=l_1220_450 lab=QX}
-N 1220 500 1240 500 {lab=VDDD}
-C {lab_pin.sym} 1240 500 2 0 {name=l_1240_500 lab=VDDD}
-T {1/0.15: NOR, series pair} 1260 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=M17
+C {sky130_fd_pr/nfet_01v8.sym} 1640 0 0 0 {name=M17
 L=0.15
 W=0.42
 nf=1
@@ -378,16 +402,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 1620 470 1620 450 {lab=QB}
-C {lab_pin.sym} 1620 450 3 0 {name=l_1620_450 lab=QB}
-N 1580 500 1560 500 {lab=OP}
-C {lab_pin.sym} 1560 500 0 0 {name=l_1560_500 lab=OP}
-N 1620 530 1620 550 {lab=VSS}
-C {lab_pin.sym} 1620 550 1 0 {name=l_1620_550 lab=VSS}
-N 1620 500 1640 500 {lab=VSS}
-C {lab_pin.sym} 1640 500 2 0 {name=l_1640_500 lab=VSS}
-T {0.42/0.15: NOR} 1660 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=M18
+C {sky130_fd_pr/nfet_01v8.sym} 1880 0 0 1 {name=M18
 L=0.15
 W=0.42
 nf=1
@@ -400,16 +415,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 2020 470 2020 450 {lab=QB}
-C {lab_pin.sym} 2020 450 3 0 {name=l_2020_450 lab=QB}
-N 1980 500 1960 500 {lab=Q}
-C {lab_pin.sym} 1960 500 0 0 {name=l_1960_500 lab=Q}
-N 2020 530 2020 550 {lab=VSS}
-C {lab_pin.sym} 2020 550 1 0 {name=l_2020_550 lab=VSS}
-N 2020 500 2040 500 {lab=VSS}
-C {lab_pin.sym} 2040 500 2 0 {name=l_2040_500 lab=VSS}
-T {0.42/0.15: NOR} 2060 525 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=M19
+C {sky130_fd_pr/pfet_01v8.sym} 1640 -380 0 0 {name=M19
 L=0.15
 W=1
 nf=1
@@ -422,16 +428,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 20 780 20 800 {lab=QBX}
-C {lab_pin.sym} 20 800 1 0 {name=l_20_800 lab=QBX}
-N -20 750 -40 750 {lab=OP}
-C {lab_pin.sym} -40 750 0 0 {name=l_-40_750 lab=OP}
-N 20 720 20 700 {lab=VDDD}
-C {lab_pin.sym} 20 700 3 0 {name=l_20_700 lab=VDDD}
-N 20 750 40 750 {lab=VDDD}
-C {lab_pin.sym} 40 750 2 0 {name=l_40_750 lab=VDDD}
-T {1/0.15: NOR, series pair} 60 775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 750 0 0 {name=M20
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -260 0 1 {name=M20
 L=0.15
 W=1
 nf=1
@@ -444,16 +441,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 420 780 420 800 {lab=QB}
-C {lab_pin.sym} 420 800 1 0 {name=l_420_800 lab=QB}
-N 380 750 360 750 {lab=Q}
-C {lab_pin.sym} 360 750 0 0 {name=l_360_750 lab=Q}
-N 420 720 420 700 {lab=QBX}
-C {lab_pin.sym} 420 700 3 0 {name=l_420_700 lab=QBX}
-N 420 750 440 750 {lab=VDDD}
-C {lab_pin.sym} 440 750 2 0 {name=l_440_750 lab=VDDD}
-T {1/0.15: NOR, series pair} 460 775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 750 0 0 {name=M21
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M21
 L=0.15
 W=0.42
 nf=1
@@ -466,16 +454,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 820 720 820 700 {lab=TH}
-C {lab_pin.sym} 820 700 3 0 {name=l_820_700 lab=TH}
-N 780 750 760 750 {lab=QB}
-C {lab_pin.sym} 760 750 0 0 {name=l_760_750 lab=QB}
-N 820 780 820 800 {lab=VSS}
-C {lab_pin.sym} 820 800 1 0 {name=l_820_800 lab=VSS}
-N 820 750 840 750 {lab=VSS}
-C {lab_pin.sym} 840 750 2 0 {name=l_840_750 lab=VSS}
-T {0.42/0.15: minimum, so that TH still holds 0.2 ns after CK at ff_hot} 860 775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 750 0 0 {name=M22
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -260 0 0 {name=M22
 L=0.15
 W=0.84
 nf=1
@@ -488,16 +467,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 1220 780 1220 800 {lab=TH}
-C {lab_pin.sym} 1220 800 1 0 {name=l_1220_800 lab=TH}
-N 1180 750 1160 750 {lab=QB}
-C {lab_pin.sym} 1160 750 0 0 {name=l_1160_750 lab=QB}
-N 1220 720 1220 700 {lab=VDDD}
-C {lab_pin.sym} 1220 700 3 0 {name=l_1220_700 lab=VDDD}
-N 1220 750 1240 750 {lab=VDDD}
-C {lab_pin.sym} 1240 750 2 0 {name=l_1240_750 lab=VDDD}
-T {0.84/0.15} 1260 775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 750 0 0 {name=M23
+C {sky130_fd_pr/nfet_01v8.sym} 2440 0 0 0 {name=M23
 L=0.15
 W=0.42
 nf=1
@@ -510,16 +480,7 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 1620 720 1620 700 {lab=QD}
-C {lab_pin.sym} 1620 700 3 0 {name=l_1620_700 lab=QD}
-N 1580 750 1560 750 {lab=Q}
-C {lab_pin.sym} 1560 750 0 0 {name=l_1560_750 lab=Q}
-N 1620 780 1620 800 {lab=VSS}
-C {lab_pin.sym} 1620 800 1 0 {name=l_1620_800 lab=VSS}
-N 1620 750 1640 750 {lab=VSS}
-C {lab_pin.sym} 1640 750 2 0 {name=l_1640_750 lab=VSS}
-T {dummy: loads Q as TH loads QB} 1660 775 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 750 0 0 {name=M24
+C {sky130_fd_pr/pfet_01v8.sym} 2440 -260 0 0 {name=M24
 L=0.15
 W=0.84
 nf=1
@@ -532,20 +493,48 @@ nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 2020 780 2020 800 {lab=QD}
-C {lab_pin.sym} 2020 800 1 0 {name=l_2020_800 lab=QD}
-N 1980 750 1960 750 {lab=Q}
-C {lab_pin.sym} 1960 750 0 0 {name=l_1960_750 lab=Q}
-N 2020 720 2020 700 {lab=VDDD}
-C {lab_pin.sym} 2020 700 3 0 {name=l_2020_700 lab=VDDD}
-N 2020 750 2040 750 {lab=VDDD}
-C {lab_pin.sym} 2040 750 2 0 {name=l_2040_750 lab=VDDD}
-T {dummy} 2060 775 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1000 0 0 {name=C1
+C {capa.sym} 2840 -100 0 0 {name=C1
 m=1
 value=20f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 970 0 0 {name=l_c1_th sig_type=std_logic lab=TH}
-C {lab_pin.sym} 1200 1030 0 0 {name=l_c1_vss sig_type=std_logic lab=VSS}
-T {estimate: TH route to the encoder's register, about 0.2 mm} 1240 1020 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 -290 0 0 {name=l1 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 480 -290 0 1 {name=l2 sig_type=std_logic lab=VDDD}
+C {lab_wire.sym} 330 -290 0 0 {name=l3 sig_type=std_logic lab=CK}
+C {lab_pin.sym} 260 80 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 80 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 160 -120 0 0 {name=l6 sig_type=std_logic lab=FP}
+C {lab_wire.sym} 290 150 0 0 {name=l7 sig_type=std_logic lab=TS}
+C {lab_pin.sym} 370 220 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 600 0 0 0 {name=l9 sig_type=std_logic lab=FN}
+C {lab_pin.sym} 740 0 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 -290 0 0 {name=l11 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 900 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 -290 0 1 {name=l13 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1200 0 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1060 -180 0 0 {name=l15 sig_type=std_logic lab=ON}
+C {lab_wire.sym} 1060 -120 0 0 {name=l16 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 1450 0 0 1 {name=l17 sig_type=std_logic lab=FP}
+C {lab_pin.sym} 1340 0 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1010 -360 0 0 {name=l19 sig_type=std_logic lab=TL}
+C {lab_pin.sym} 1090 -430 0 1 {name=l20 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1700 -380 0 1 {name=l21 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1620 -260 0 0 {name=l22 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 1700 0 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1660 -320 3 0 {name=l25 sig_type=std_logic lab=QBX}
+C {lab_pin.sym} 2020 -380 0 0 {name=l26 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 2100 -260 0 1 {name=l27 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 2100 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 0 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2060 -320 3 0 {name=l30 sig_type=std_logic lab=QX}
+C {lab_pin.sym} 2130 -380 0 1 {name=l31 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 2330 0 0 1 {name=l32 sig_type=std_logic lab=ON}
+C {lab_wire.sym} 1760 -150 0 0 {name=l33 sig_type=std_logic lab=QB}
+C {lab_wire.sym} 1960 -200 0 0 {name=l34 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 2500 -260 0 1 {name=l35 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 2500 0 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2500 -100 0 1 {name=l37 sig_type=std_logic lab=QD}
+C {lab_pin.sym} 2760 -260 0 1 {name=l38 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 2760 0 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 -200 0 0 {name=l40 sig_type=std_logic lab=QB}
