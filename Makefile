@@ -18,21 +18,29 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  -o $(abspath $(@D)) -N $(@F) $< > $@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; cat $@.log; rm -f $@; exit 1; }
 
-# the first preamplifier array, drawn by the kit's device generators
+# The drawn blocks, each a Magic script on the kit's device generators: the first preamplifier
+# array, the second stage's pitch cell and the row of its copies. Sizes come from the sizing
+# calculation, and the row is built from the pitch cell that its rule saves.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/nesaf_pre1_array.gds
+LAYOUTS := nesaf_pre1_array nesaf_pre2 nesaf_pre2_array
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/nesaf_pre1_array.gds: layout/nesaf_pre1_array.tcl scripts/chain_cells.py
+build/layout/nesaf_pre1_array.gds build/layout/nesaf_pre2.gds: scripts/chain_cells.py
+build/layout/nesaf_pre2_array.gds: build/layout/nesaf_pre2.gds
+
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nesaf_pre1_array.tcl < /dev/null > build/layout/magic.log 2>&1
-	@! grep -n -i 'error' build/layout/magic.log || { echo "magic reported errors, see build/layout/magic.log"; rm -f $@; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@! grep -n -i 'error' build/layout/$*.log || { echo "magic reported errors, see build/layout/$*.log"; rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
 
 # the layout pictures of the README, from the drawn GDS
 pictures: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/nesaf_pre1_array.gds doc/pre1_array.png --size 1600x240
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/nesaf_pre1_array.gds doc/pre1_slice.png --cell nesaf_pre1 --size 400x800
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/nesaf_pre2.gds doc/pre2_cell.png --size 360x760
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/nesaf_pre2_array.gds doc/pre2_row_end.png --window 20,-2,92,30 --size 1200x540
 
 ramp: netlists
 	signoff sim signoff/nesaf.toml ramp --corner tt
@@ -42,11 +50,11 @@ model:
 	python3 scripts/model_look.py --params tests/cases/model_tt.params --build build/model
 
 # signoff starts runs in the order of the rows, the locked ones first. The whole-core transients
-# (ramp, sine, tap) hold about 2.7 GiB each, the offset runs 1.1 GiB and every other run 1.2 to
-# 1.6 GiB, so at most five whole-core runs may share the memory with three small ones. The main
+# (ramp, sine, tap) hold about 2.9 GiB each, the offset runs 1.1 GiB and every other run 1.2 to
+# 1.7 GiB, so at most five whole-core runs may share the memory with three small ones. The main
 # configuration runs six at a time: its four ramps start beside two offset samples, and its taps
 # follow the last offsets, after the ramps. The transistor sine has a configuration of its own so
-# that it starts with the ramps, one corner after the other, and the first array's two
+# that it starts with the ramps, one corner after the other, and the drawn arrays' three
 # configurations run beside it one run at a time. Every log is printed once all have ended.
 MAIN_CONFIG := signoff/nesaf.toml
 SINE_CONFIG := signoff/nesaf_sine.toml

@@ -32,7 +32,8 @@ xladder VRT VRB 0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
 + TAP48 TAP49 TAP50 TAP51 TAP52 TAP53 TAP54 TAP55 TAP56 TAP57 TAP58 TAP59 TAP60 TAP61 TAP62 TAP63
 + TAP64 TAP65 TAP66 TAP67 TAP68 TAP69 nesaf_ladder
 xbias VDD1 VDD2 0 IBIAS VRB NB1 NB2 NBC VOC1 VCM2 RS RS nesaf_bias
-xcmbias VDD2 0 VOC1 VCM2 NB2 NBC PB2 RO RO nesaf_cmbias
+xreplica VDD2 0 VOC1 VOC1 NB2 PB2 RO RO nesaf_pre2
+xcmbias VDD2 0 VCM2 NBC PB2 RO nesaf_cmbias
 xpre1 VDD1 0 VINP VINN NB1 VRB TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13
 + TAP14 TAP15 TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29
 + TAP30 TAP31 TAP32 TAP33 TAP34 TAP35 TAP36 TAP37 TAP38 TAP39 TAP40 TAP41 TAP42 TAP43 TAP44 TAP45
@@ -182,11 +183,14 @@ xm4 fp VSS VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174
 xm5 fn VSS VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 xm6 VSS fp VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 xm7 VSS fn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+* the comparator's estimated input wiring
+c2 INP VSS 4f
+c3 INN VSS 4f
 .ends comparator_input
 
-* Headroom probes. The first array will be drawn and its devices renumbered, so its margins come
-* from node voltages: each probe is a kit device of the slice's size whose drain, gate and source
-* follow the slice's nodes, and gives the vdsat that the slice's device has. Their sizes must
+* Headroom probes. The drawn blocks' devices are renumbered by extraction, so their margins come
+* from node voltages: each probe is a kit device of the drawn device's size whose drain, gate and
+* source follow the cell's nodes, and gives the vdsat that the drawn device has. Their sizes must
 * follow nesaf_pre1's (pairs 8/0.23, tails 20/0.5).
 .subckt headroom_probe drain gate source W=1 L=1
 ed d 0 drain 0 1
@@ -195,6 +199,15 @@ es s 0 source 0 1
 xm d g s 0 sky130_fd_pr__nfet_01v8 W={W} L={L} nf=1 ad={0.29*W} as={0.29*W} pd={2*(W+0.29)} ps={2*(W+0.29)}
 + nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 .ends headroom_probe
+
+* the second stage's low-Vt pfet loads, body on the source as drawn
+.subckt headroom_probe_p drain gate source W=1 L=1
+ed d 0 drain 0 1
+eg g 0 gate 0 1
+es s 0 source 0 1
+xm d g s s sky130_fd_pr__pfet_01v8_lvt W={W} L={L} nf=1 ad={0.29*W} as={0.29*W} pd={2*(W+0.29)} ps={2*(W+0.29)}
++ nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+.ends headroom_probe_p
 
 * slice of T_1
 xprobe1_m1 O1N VINP xpre1.xs4.sa headroom_probe W=8 L=0.23
@@ -217,6 +230,24 @@ xprobe63_m3 O63P VINN xpre1.xs66.sb headroom_probe W=8 L=0.23
 xprobe63_m4 O63N TAP4 xpre1.xs66.sb headroom_probe W=8 L=0.23
 xprobe63_m5 xpre1.xs66.sa NB1 0 headroom_probe W=20 L=0.5
 xprobe63_m6 xpre1.xs66.sb NB1 0 headroom_probe W=20 L=0.5
+
+* The second stage is drawn too: its probes follow its pair (5.5/0.33), tail (7.5/0.5) and
+* loads (2/1), with the tail node S labelled in the cell.
+xprobe1_n1 Q1N O1P xpre2_1.s headroom_probe W=5.5 L=0.33
+xprobe1_n2 Q1P O1N xpre2_1.s headroom_probe W=5.5 L=0.33
+xprobe1_n3 xpre2_1.s NB2 0 headroom_probe W=7.5 L=0.5
+xprobe1_n4 Q1P PB2 VDD2 headroom_probe_p W=2 L=1
+xprobe1_n5 Q1N PB2 VDD2 headroom_probe_p W=2 L=1
+xprobe32_n1 Q32N O32P xpre2_32.s headroom_probe W=5.5 L=0.33
+xprobe32_n2 Q32P O32N xpre2_32.s headroom_probe W=5.5 L=0.33
+xprobe32_n3 xpre2_32.s NB2 0 headroom_probe W=7.5 L=0.5
+xprobe32_n4 Q32P PB2 VDD2 headroom_probe_p W=2 L=1
+xprobe32_n5 Q32N PB2 VDD2 headroom_probe_p W=2 L=1
+xprobe63_n1 Q63N O63P xpre2_63.s headroom_probe W=5.5 L=0.33
+xprobe63_n2 Q63P O63N xpre2_63.s headroom_probe W=5.5 L=0.33
+xprobe63_n3 xpre2_63.s NB2 0 headroom_probe W=7.5 L=0.5
+xprobe63_n4 Q63P PB2 VDD2 headroom_probe_p W=2 L=1
+xprobe63_n5 Q63N PB2 VDD2 headroom_probe_p W=2 L=1
 
 .control
 * In signoff's ngbehavior=hsa every DC point and operating point here starts from scratch with
@@ -279,19 +310,19 @@ foreach path 1 32 63
     end
   end
 
-  * second-stage headroom, read from its own devices (not drawn); magnitudes for the pfet loads
-  foreach device xm1 xm2
-    let margin = 1000 * (@m.xpre2_{$path}.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xpre2_{$path}.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+  * second-stage headroom from the probes; magnitudes for the pfet loads
+  foreach device n1 n2
+    let margin = 1000 * (@m.xprobe{$path}_{$device}.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe{$path}_{$device}.xm.msky130_fd_pr__nfet_01v8[vdsat])
     if margin lt $m_in2_mv
       set m_in2_mv = "$&margin"
     end
   end
-  let margin = 1000 * (@m.xpre2_{$path}.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xpre2_{$path}.xm3.msky130_fd_pr__nfet_01v8[vdsat])
+  let margin = 1000 * (@m.xprobe{$path}_n3.xm.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe{$path}_n3.xm.msky130_fd_pr__nfet_01v8[vdsat])
   if margin lt $m_tail2_mv
     set m_tail2_mv = "$&margin"
   end
-  foreach device xm4 xm5
-    let margin = 1000 * (abs(@m.xpre2_{$path}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xpre2_{$path}.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  foreach device n4 n5
+    let margin = 1000 * (abs(@m.xprobe{$path}_{$device}.xm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xprobe{$path}_{$device}.xm.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
     if margin lt $m_load2_mv
       set m_load2_mv = "$&margin"
     end

@@ -35,7 +35,8 @@ xladder vrt vrb 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
 + tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63
 + tap64 tap65 tap66 tap67 tap68 tap69 nesaf_ladder
 xbias vdd1 vdd2 0 ibias vrb nb1 nb2 nbc voc1 vcm2 rs rs nesaf_bias
-xcmbias vdd2 0 voc1 vcm2 nb2 nbc pb2 ro ro nesaf_cmbias
+xreplica vdd2 0 voc1 voc1 nb2 pb2 ro ro nesaf_pre2
+xcmbias vdd2 0 vcm2 nbc pb2 ro nesaf_cmbias
 xarray vdd1 0 vinp vinn nb1 vrb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
 + tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29
 + tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45

@@ -5,7 +5,7 @@
 
 .control
 * Operating point at mid-scale. Each path's output common mode is VDD1 at its slice less half its
-* tail current through a 7 kohm load, whether the path is balanced or steered, so its spread over
+* tail current through a 6.5 kohm load, whether the path is balanced or steered, so its spread over
 * the 63 paths is the drop along VDD1 plus the tail current lost to the rise along VSS.
 op
 let cm_max = 0

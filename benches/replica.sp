@@ -26,7 +26,8 @@ vprobe2 FB RO dc 0 ac 0
 iprobe2 0 FB dc 0 ac 0
 
 xbias VDD1 VDD2 0 IBIAS VRB NB1 NB2 NBC VOC1 VCM2 RS FS nesaf_bias
-xcmbias VDD2 0 VOC1 VCM2 NB2 NBC PB2 RO FB nesaf_cmbias
+xreplica VDD2 0 VOC1 VOC1 NB2 PB2 RO RO nesaf_pre2
+xcmbias VDD2 0 VCM2 NBC PB2 FB nesaf_cmbias
 xladder VRT VRB 0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
 + TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31
 + TAP32 TAP33 TAP34 TAP35 TAP36 TAP37 TAP38 TAP39 TAP40 TAP41 TAP42 TAP43 TAP44 TAP45 TAP46 TAP47
@@ -45,7 +46,9 @@ xpre1 VDD1 0 VINP VINN NB1 VRB TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP1
 + O55P O55N O56P O56N O57P O57N O58P O58N O59P O59N O60P O60N O61P O61N O62P O62N O63P O63N
 + nesaf_pre1_array
 
-* second stages: their 126 pfet gates load PB2
+* second stages and the row's two dummies: with the replica's, 132 pfet gates load PB2
+xpre2_dummy_low VDD2 0 VOC1 VOC1 NB2 PB2 DUMMY_LOW_P DUMMY_LOW_N nesaf_pre2
+xpre2_dummy_high VDD2 0 VOC1 VOC1 NB2 PB2 DUMMY_HIGH_P DUMMY_HIGH_N nesaf_pre2
 xpre2_1 VDD2 0 O1P O1N NB2 PB2 Q1P Q1N nesaf_pre2
 xpre2_2 VDD2 0 O2P O2N NB2 PB2 Q2P Q2N nesaf_pre2
 xpre2_3 VDD2 0 O3P O3N NB2 PB2 Q3P Q3N nesaf_pre2

@@ -307,3 +307,58 @@ the tools fail without a word. Each has a bench that would fail on it.
        run at a time. ``.ci/run`` of commit dedd2cb took 47.5 minutes here, with 18,271 MiB at
        most in use.
      - The README's CI time and its parts.
+
+Beyond the specification
+------------------------
+
+A reading of the plan for the drawn signal path, the power-down mode and the encoder's tolerance
+of sparkles, against the landed design. R32 and R35 are covered by the second stage's drawing and
+its row; R33, R34 and the power-down part of R36 belong to the comparator row and the power-down
+mode, which are not built yet, and stay in ``signoff/pending`` until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32. The O lines leave the first array 29 to 41 um up each slice. Routed down through the
+       VSS strap and the 44 um tap channel they are about 76 um of metal3, 7 to 11 fF a node,
+       and the chain at ss_hot (261 MHz) has about 4 fF of room above 250 MHz.
+     - serious
+     - The second-stage row sits above the first array instead, and each slice's output risers
+       run straight up on metal3 through a gap in the VDD1 band to the array's top edge, where
+       the second stage takes them: the same exit for every path. R1 and the second stage's
+       loads were chosen with the exit and the drawn second stage in place.
+     - ``chain`` at every corner, rows chain_bw and chain_bw_margin (275 MHz), with the first
+       array and the second stage extracted.
+   * - R33. With capacitance-only extraction CK and CKB are single nodes, so comp_skew cannot
+       fail, however narrow the spine.
+     - serious
+     - The comparator row's own configuration extracts with wiring resistance, CK labelled at the
+       driver, with a layout fault that narrows the spine. The second-stage row's configuration
+       already extracts with resistance, so that its bands' drops reach pre2_cm_spread.
+     - Not built: the comparator row (``signoff/pending``). ``signoff/pre2_array.toml`` for the
+       second stage.
+   * - R34. In power-down PV floats on about 2.3 pF and keeps four 8/1 pfets at 66 uA.
+     - serious
+     - PV and MIR pulled to VDD2 and NBC to VSS in power-down; the pd bench settles with PD low
+       before raising it.
+     - Not built: the power-down mode (``signoff/pending``).
+   * - R35. With whole arrays as the listed cells, the per-path benches would run schematics
+       stripped of their wire loads or carry whole arrays, about 1.6 GB more a run.
+     - serious
+     - The second stage is a 12 um pitch cell, the listed leaf, extracted in every bench;
+       ``nesaf_core`` instantiates it 66 times (63 paths, the replica and two dummies), and its
+       row is placed by ``layout/nesaf_pre2_array.tcl`` and judged in ``signoff/pre2_array.toml``.
+       The replica left ``nesaf_cmbias`` and is one more instance of the cell.
+     - ``signoff/pre2_array.toml`` (DRC, LVS, pre2_cm_spread, a layout fault); every bench's
+       time and memory in the README.
+   * - R36. The main configuration was 96 % packed, and power-down's benches with a wake run
+       inside every block run would add about 38 CPU-minutes.
+     - serious
+     - The second stage's row adds one configuration of about a minute, run beside the main one;
+       the power-down benches are costed when they are built.
+     - The README's CI time and its parts. The power-down part: not built (``signoff/pending``).

@@ -15,58 +15,13 @@ import chain_cells as c
 print(c.TAIL1_W, c.TAIL1_L, c.R1_LENGTH, c.RAVG_LENGTH, c.RTERM_LENGTH)
 }] TAIL_W TAIL_L R1_LENGTH RAVG_LENGTH RTERM_LENGTH
 
+source [file join [file dirname [file normalize [info script]]] drawing.tcl]
+
 # Magic names a cell after the path that it is saved to, so we work in the build folder
 file mkdir build/layout
 cd build/layout
 
-# Coordinates are Magic internal units of 5 nm.
 snap internal
-proc u {microns} { expr {int(round($microns * 200.0))} }
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-    paint $layer
-}
-
-# via1 and via2 with their metal pads
-proc via1 {x y} {
-    rect metal1 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-    rect metal2 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-}
-proc via2 {x y} {
-    rect metal2 [expr {$x - 38}] [expr {$y - 38}] [expr {$x + 38}] [expr {$y + 38}]
-    rect metal3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-}
-
-# metal2 track and metal3 line, 0.32 um and 0.3 um wide
-proc track {x0 x1 y} { rect metal2 $x0 [expr {$y - 32}] $x1 [expr {$y + 32}] }
-proc riser {x y0 y1} { rect metal3 [expr {$x - 30}] $y0 [expr {$x + 30}] $y1 }
-
-# substrate tap strip under a metal1 VSS rail
-proc tap {x0 x1 y} {
-    rect psubdiff $x0 [expr {$y - 50}] $x1 [expr {$y + 50}]
-    rect locali $x0 [expr {$y - 40}] $x1 [expr {$y + 40}]
-    rect psubdiffcont [expr {$x0 + 40}] [expr {$y - 17}] [expr {$x1 - 40}] [expr {$y + 17}]
-    rect viali [expr {$x0 + 40}] [expr {$y - 17}] [expr {$x1 - 40}] [expr {$y + 17}]
-    rect metal1 $x0 [expr {$y - 70}] $x1 [expr {$y + 70}]
-}
-
-# The kit's generators draw at the origin of the edit cell, so each device is its own cell and
-# is placed as an instance with its origin at the centre of its bounding box.
-proc device_cell {name generator settings} {
-    cellname create $name
-    load $name
-    set p [sky130::${generator}_defaults]
-    foreach {key value} $settings { dict set p $key $value }
-    sky130::${generator}_draw $p
-    save $name
-}
-proc place {name x y} {
-    box values $x $y $x $y
-    getcell $name child 0 0
-}
 
 # One nfet finger whose diffusion is centred on (x, y), gate contact on one end. Returns the x of
 # its left and right strips and the y of its gate pad.
@@ -275,14 +230,23 @@ via2 $RISER(OUTN) $y_avg_n
 
 # VDD1 on the loads' upper terminals, a 4 um band on metal2 to metal4 along the array
 set y_vdd $load_top
+set y_top [expr {$y_vdd + 500}]
 foreach x [list $x_p $x_n] { via1 $x $y_vdd }
-foreach layer {metal2 metal3 metal4} {
-    rect $layer 0 [expr {$y_vdd - 300}] $WIDTH [expr {$y_vdd + 500}]
+foreach layer {metal2 metal4} {
+    rect $layer 0 [expr {$y_vdd - 300}] $WIDTH $y_top
 }
-rect via2 40 [expr {$y_vdd - 250}] [expr {$WIDTH - 40}] [expr {$y_vdd + 450}]
-rect via3 60 [expr {$y_vdd - 230}] [expr {$WIDTH - 60}] [expr {$y_vdd + 430}]
+# The output risers leave through the band to the second stages above it, so the band's metal3
+# and its vias stop 0.4 um short of each riser (wide metal3 spacing).
+set edges [list 0]
+foreach net {OUTP OUTN} { lappend edges [expr {$RISER($net) - 110}] [expr {$RISER($net) + 110}] }
+lappend edges $WIDTH
+foreach {left right} $edges {
+    rect metal3 $left [expr {$y_vdd - 300}] $right $y_top
+    rect via2 [expr {$left + 40}] [expr {$y_vdd - 250}] [expr {$right - 40}] [expr {$y_vdd + 450}]
+    rect via3 [expr {$left + 60}] [expr {$y_vdd - 230}] [expr {$right - 60}] [expr {$y_vdd + 430}]
+}
 # and on metal5, whose 0.0285 ohm/sq carries the array's 8 mA along its 862 um
-rect metal5 0 [expr {$y_vdd - 300}] $WIDTH [expr {$y_vdd + 500}]
+rect metal5 0 [expr {$y_vdd - 300}] $WIDTH $y_top
 rect via4 100 [expr {$y_vdd - 200}] [expr {$WIDTH - 100}] [expr {$y_vdd + 400}]
 
 # VSS under the tails: the bottom rail strapped to metal2, and through metal3 clear of the
@@ -393,10 +357,18 @@ port_label NB1 metal2 100 $y_nb1 [incr index]
 for {set j 0} {$j < $SLICES} {incr j} {
     port_label T$j metal2 $T_X($j) $T_Y($j) [incr index]
 }
+# The 63 paths' outputs leave on their risers, continued up through the band's gaps to the top
+# edge, where the second stages take them. The dummy slices' risers stop at their output nodes,
+# because the replica and the dummy second stages above them take their inputs from VOC1.
 for {set k 1} {$k <= 63} {incr k} {
-    set x [expr {($k + 3) * $WIDTH + 500}]
-    port_label O${k}P metal2 $x $y_avg_p [incr index]
-    port_label O${k}N metal2 $x $y_avg_n [incr index]
+    foreach side {P N} net {OUTP OUTN} y_out [list $y_out_p $y_out_n] {
+        set x [expr {($k + 3) * $WIDTH + $RISER($net)}]
+        riser $x $y_out $y_top
+        box values [expr {$x - 30}] [expr {$y_top - 60}] [expr {$x + 30}] $y_top
+        paint metal3
+        label O$k$side c metal3
+        port make [incr index]
+    }
 }
 
 # tail nodes of every slice, for probes on the extracted netlist

@@ -8,18 +8,21 @@ import sys
 # input device and each tail as equal fingers (finger width, length, count), and each finger is
 # its own mismatch draw after extraction. Other pairs are (W, L) in um, the first stage's load is
 # (w in um, ohms), and load_drop is V_D1 in volts. The gm ratio is the second stage's low-Vt pfet
-# load gm over its pair's gm, from the operating point at ff_hot (25.8 uS against 487 uS).
+# load gm over its pair's gm, from the operating point at ff_hot (25.8 uS against 487 uS). The
+# second stage's resistor loads are (w in um, ohms a strip, strips a side) with their drop in volts.
 PLAN = {
-    "a1": 3.4,
-    "a2": 7.0,
+    "a1": 3.15,
+    "a2": 6.94,
     "averaging": 2.8,
     "load_drop": 0.45,
     "pre1_pair": (4.0, 0.23, 2),
     "pre1_tail": (10.0, 0.5, 2),
-    "pre1_load": (1.41, 7000.0),
+    "pre1_load": (1.41, 6500.0),
     "pre2_pair": (5.5, 0.33),
     "pre2_load": (2.0, 1.0),
     "pre2_load_gm_ratio": 0.053,
+    "pre2_strips": (0.69, 7200.0, 2),
+    "pre2_strip_drop": 0.5,
     "comp_pair": (3.0, 0.15),
 }
 
@@ -100,10 +103,18 @@ def budget(plan=PLAN):
     terms["pre1_loads"] = plan["load_drop"] * root2 * terms["pre1_load_sigma"] / plan["a1"]
     terms["sigma1"] = math.hypot(terms["pre1_pairs"], terms["pre1_loads"]) / plan["averaging"]
 
-    # second stage: its pair and the low-Vt pfet current loads
+    # second stage: its pair, the low-Vt pfet current loads and, where the plan has them, the
+    # resistor loads, each side a series of equal strips drawn independently
     pair = root2 * nfet_01v8_sigma_vt(*plan["pre2_pair"])
     loads = root2 * pfet_01v8_lvt_sigma_vt(*plan["pre2_load"]) * plan["pre2_load_gm_ratio"]
-    terms["sigma2"] = math.hypot(pair, loads)
+    strips = 0.0
+    if "pre2_strips" in plan:
+        width, ohms, count = plan["pre2_strips"]
+        length = res_high_po_length(width, ohms)
+        side_sigma = res_high_po_sigma(width, length) / math.sqrt(count)
+        strips = root2 * plan["pre2_strip_drop"] * side_sigma / plan["a2"]
+    terms["pre2_strips"] = strips
+    terms["sigma2"] = math.sqrt(pair ** 2 + loads ** 2 + strips ** 2)
 
     terms["sigma_c"] = root2 * nfet_01v8_sigma_vt(*plan["comp_pair"])
 
@@ -131,6 +142,7 @@ def main():
         ("load_length_um", terms["pre1_load_length"]),
         ("sigma_loads_mv", terms["pre1_loads"] * 1e3),
         ("sigma1_mv", terms["sigma1"] * 1e3),
+        ("sigma_strips2_mv", terms["pre2_strips"] * 1e3),
         ("sigma2_mv", terms["sigma2"] * 1e3),
         ("sigma_c_mv", terms["sigma_c"] * 1e3),
         ("share1_mv", terms["share1"] * 1e3),

@@ -17,9 +17,11 @@ def poly_length(ohms, width=RES_WIDTH):
 
 
 # first stage
-# 7 kohm for the chain's bandwidth at ss_hot with the drawn array's 14 fF a node; the V/R
-# loop's replica follows R1, so the tails carry V_D1 / R1 and A1 stays put
-R1 = 7000.0
+# 6.5 kohm for the chain's bandwidth at ss_hot with the O exits drawn, 19 fF a node. The second
+# stage's tails follow the same loop, so R1 and RL2 are chosen together, to keep its pfet loads
+# saturated at ff_hot. The V/R loop's replica follows R1, so the tails carry V_D1 / R1 and A1
+# stays put.
+R1 = 6500.0
 R1_LENGTH = poly_length(R1)
 RAVG_LENGTH = poly_length(R1 / 4)
 RTERM_LENGTH = poly_length(2000.0)
@@ -50,8 +52,17 @@ TAIL2_W, TAIL2_L = 7.5, 0.5
 TAIL2_RATIO = 5.0
 # the narrow NB2 diode needs more gate drive than the wide tails: widened by the ratio measured at tt
 NB2_DIODE_W = round(TAIL2_W / TAIL2_RATIO * 1.14, 2)
-RL2 = 16000.0
-RL2_LENGTH = poly_length(RL2)
+# 14.4 kohm for the chain's bandwidth at ss_hot; the resistor takes the share of the tail current
+# that would otherwise push the pfet loads out of saturation at ff_hot
+RL2 = 14400.0
+# each load drawn as two 0.69 um strips in series, which put much less of the kit's body
+# capacitance on the output node than 1.41 um strips
+RL2_WIDTH = 0.69
+RL2_STRIPS = 2
+# sky130_fd_pr__res_high_po_0p69 at tt, read from an operating point: 525.8 ohm + 470.97 ohm/um
+RL2_STRIP_ENDS = 525.8
+RL2_OHMS_PER_UM = 470.97
+RL2_STRIP_LENGTH = round((RL2 / RL2_STRIPS - RL2_STRIP_ENDS) / RL2_OHMS_PER_UM, 2)
 VCM2_DROP = 0.5
 VCM2_LENGTH = poly_length(0.947 * VCM2_DROP / I_REF)
 
@@ -64,14 +75,14 @@ def res(name, length, width=RES_WIDTH):
     return (name, "res_high_po", width, length, None, 1)
 
 
-def second_stage(prefix=""):
-    return [mos(f"M{prefix}1", "nfet_01v8", PAIR2_W, PAIR2_L),
-            mos(f"M{prefix}2", "nfet_01v8", PAIR2_W, PAIR2_L),
-            mos(f"M{prefix}3", "nfet_01v8", TAIL2_W, TAIL2_L),
-            mos(f"M{prefix}4", "pfet_01v8_lvt", 2, 1),
-            mos(f"M{prefix}5", "pfet_01v8_lvt", 2, 1),
-            res(f"R{prefix}1", RL2_LENGTH),
-            res(f"R{prefix}2", RL2_LENGTH)]
+def second_stage():
+    return [mos("M1", "nfet_01v8", PAIR2_W, PAIR2_L),
+            mos("M2", "nfet_01v8", PAIR2_W, PAIR2_L),
+            mos("M3", "nfet_01v8", TAIL2_W, TAIL2_L),
+            mos("M4", "pfet_01v8_lvt", 2, 1),
+            mos("M5", "pfet_01v8_lvt", 2, 1)] + [
+        res(f"R{side}{chr(ord('A') + strip)}", RL2_STRIP_LENGTH, RL2_WIDTH)
+        for side in (1, 2) for strip in range(RL2_STRIPS)]
 
 
 def sizes():
@@ -83,7 +94,7 @@ def sizes():
              for tail in "56" for finger in fingers[:TAIL1_FINGERS]]
     pre1 += [res("R1", R1_LENGTH), res("R2", R1_LENGTH), res("R3", RAVG_LENGTH), res("R4", RAVG_LENGTH)]
 
-    cmbias = second_stage("R") + [
+    cmbias = [
         mos("M1", "nfet_01v8", 4, 1), mos("M2", "nfet_01v8", 4, 1), mos("M3", "nfet_01v8", 2, 1),
         mos("M4", "pfet_01v8_lvt", 8, 4), mos("M5", "pfet_01v8_lvt", 8, 4)]
 

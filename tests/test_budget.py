@@ -176,3 +176,15 @@ def test_kit_res_high_po():
         in resistor
     sheet = re.search(r"sw_sky130_fd_pr__res_high_po_rs\s*=\s*\{([0-9.]+)", kit_file("parameters_res_nom.spice"))
     assert sheet and float(sheet.group(1)) == budget.RES_HIGH_PO_SHEET
+
+
+def test_second_stage_strips():
+    plain = budget.budget(KNOWN_PLAN)
+    with_strips = budget.budget(dict(KNOWN_PLAN, pre2_strips=(0.69, 7200.0, 2), pre2_strip_drop=0.5))
+    width, ohms, count = 0.69, 7200.0, 2
+    side = budget.res_high_po_sigma(width, budget.res_high_po_length(width, ohms)) / math.sqrt(count)
+    expected = math.sqrt(2) * 0.5 * side / KNOWN_PLAN["a2"]
+    assert plain["pre2_strips"] == 0
+    assert with_strips["pre2_strips"] == pytest.approx(expected, rel=1e-9)
+    assert with_strips["sigma2"] == pytest.approx(math.hypot(plain["sigma2"], expected), rel=1e-9)
+

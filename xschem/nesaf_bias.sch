@@ -7,7 +7,7 @@ S {}
 E {}
 T {first-stage V/R loop, reference drops and mirror lines} -240 -620 0 0 0.4 0.4 {}
 T {From scripts/chain_cells.py: the widths and lengths of M11, M12, M14 and M15 (NB1_DIODE_W, NB2_DIODE_W, TAIL1_L, TAIL2_L),
-the R1 unit length of R1 to R8 and R11 to R14 (R1_LENGTH), R9 (RZ_LENGTH), R21 (VCM2_LENGTH) and the 16.5 uA V/R current (I_REF).
+the R1 unit length of R1 to R8 and R11 to R14 (R1_LENGTH), R9 (RZ_LENGTH), R21 (VCM2_LENGTH) and the 17.8 uA V/R current (I_REF).
 Its size table lists every transistor, resistor and MIM capacitor here. RS is tied to FS outside the cell.} -240 -580 0 0 0.2 0.2 {}
 T {M5, M6 1/1: mirror load
 M3 4/0.5: FS on the non-inverting side
@@ -19,7 +19,7 @@ T {34x34: dominant pole
 of the V/R loop} 470 -470 0 0 0.2 0.2 {}
 T {1.5k: zero on the RS pole,
 both from res_high_po} 300 -70 0 0 0.2 0.2 {}
-T {M7 to M10 8/1: V/R sources, 16.5 uA with RS at VRB} 640 -470 0 0 0.2 0.2 {}
+T {M7 to M10 8/1: V/R sources, 17.8 uA with RS at VRB} 640 -470 0 0 0.2 0.2 {}
 T {R1 to R8: the V/R loop's replica,
 eight R1 units in series} 330 300 0 0 0.2 0.2 {}
 T {5.15/0.5: tail/3.88,
@@ -388,79 +388,79 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 620 -80 0 0 {name=R1
 W=1.41
-L=29.16
+L=26.99
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 620 0 0 0 {name=R2
 W=1.41
-L=29.16
+L=26.99
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 620 80 0 0 {name=R3
 W=1.41
-L=29.16
+L=26.99
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 620 160 0 0 {name=R4
 W=1.41
-L=29.16
+L=26.99
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 620 240 0 0 {name=R5
 W=1.41
-L=29.16
+L=26.99
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 620 320 0 0 {name=R6
 W=1.41
-L=29.16
+L=26.99
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 620 400 0 0 {name=R7
 W=1.41
-L=29.16
+L=26.99
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 620 480 0 0 {name=R8
 W=1.41
-L=29.16
+L=26.99
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1720 -200 0 0 {name=R11
 W=1.41
-L=29.16
+L=26.99
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1720 -120 0 0 {name=R12
 W=1.41
-L=29.16
+L=26.99
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1720 -40 0 0 {name=R13
 W=1.41
-L=29.16
+L=26.99
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1720 40 0 0 {name=R14
 W=1.41
-L=29.16
+L=26.99
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1500 -200 0 0 {name=R21
 W=1.41
-L=122.95
+L=114.08
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -32,6 +32,10 @@ inverter loads QB} 2480 -390 0 0 0.2 0.2 {}
 T {M21 0.42/0.15: minimum, so that TH
 still holds 0.2 ns after CK at ff_hot
 M22 0.84/0.15} 2740 -390 0 0 0.2 0.2 {}
+T {estimate: input wiring of the
+undrawn comparator, about
+10 um of metal3 under the
+CK and CKB lines} -240 170 0 0 0.2 0.2 {}
 T {estimate: TH route to
 the encoder's register,
 about 0.2 mm} 2860 -50 0 0 0.2 0.2 {}
@@ -42,8 +46,12 @@ N 440 -290 480 -290 {lab=VDDD}
 N 260 -290 400 -290 {lab=CK}
 N 220 80 260 80 {lab=VSS}
 N 440 80 400 80 {lab=VSS}
-N -100 80 180 80 {lab=INP}
-N 480 80 560 80 {lab=INN}
+N -100 80 -40 80 {lab=INP}
+N -40 80 180 80 {lab=INP}
+N -40 140 -40 160 {lab=VSS}
+N 480 80 520 80 {lab=INN}
+N 520 80 560 80 {lab=INN}
+N 520 140 520 160 {lab=VSS}
 N 220 -260 220 -120 {lab=FP}
 N 220 -120 220 50 {lab=FP}
 N 220 -120 160 -120 {lab=FP}
@@ -538,3 +546,15 @@ C {lab_pin.sym} 2500 -100 0 1 {name=l37 sig_type=std_logic lab=QD}
 C {lab_pin.sym} 2760 -260 0 1 {name=l38 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 2760 0 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2620 -200 0 0 {name=l40 sig_type=std_logic lab=QB}
+C {capa.sym} -40 110 0 0 {name=C2
+m=1
+value=4f
+footprint=1206
+device="ceramic capacitor"}
+C {capa.sym} 520 110 0 0 {name=C3
+m=1
+value=4f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} -40 160 0 0 {name=l_c2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 160 0 1 {name=l_c3 sig_type=std_logic lab=VSS}

@@ -7,15 +7,16 @@ S {}
 E {}
 T {first preamplifier slice} -320 -720 0 0 0.4 0.4 {}
 T {From scripts/chain_cells.py: the pair fingers (PAIR1_W, PAIR1_L, PAIR_FINGERS), the tail fingers (TAIL1_W, TAIL1_L,
-TAIL1_FINGERS), the length of R1 and R2 (R1_LENGTH) and of R3 and R4 (RAVG_LENGTH), and the 64.3 uA tail current (V_D1 / R1).
+TAIL1_FINGERS), the length of R1 and R2 (R1_LENGTH) and of R3 and R4 (RAVG_LENGTH), and the 69.2 uA tail current (V_D1 / R1).
 Its size table lists every transistor and resistor here, and the array's layout reads the tail and resistor values
 from there. Each device is drawn as its two fingers because every extracted finger has its own mismatch draw,
 and the schematic carries the same draws.} -320 -680 0 0 0.2 0.2 {}
-T {R1, R2 7k: V_D1 = 0.45 V at 64.3 uA. 7 kohm for the chain's
-bandwidth at ss_hot with the drawn array's 14 fF a node. The V/R
-loop's replica follows R1, so the tails carry V_D1 / R1 and A1 stays put.} 0 -390 0 0 0.2 0.2 {}
+T {R1, R2 6.5k: V_D1 = 0.45 V at 69.2 uA, for the chain's bandwidth
+at ss_hot with the O exits drawn, chosen with the second stage's loads
+so that its pfet loads stay saturated at ff_hot. The replica follows R1,
+so A1 stays put.} 0 -390 0 0 0.2 0.2 {}
 T {M1 to M4: 8/0.23 as two 4/0.23 fingers, sigma_Vt 3.2 mV} 840 -390 0 0 0.2 0.2 {}
-T {M5, M6: 20/0.5 as two fingers, 64.3 uA, saturated at 0.95 V inputs, ss_cold.
+T {M5, M6: 20/0.5 as two fingers, 69.2 uA, saturated at 0.95 V inputs, ss_cold.
 20 um tails keep 70 mV of headroom at ss, -40 C with low resistors
 (10 um kept 31 mV).} 440 140 0 0 0.2 0.2 {}
 T {R3, R4 R1/4: averaging
@@ -271,25 +272,25 @@ model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 720 -340 0 0 {name=R1
 W=1.41
-L=29.16
+L=26.99
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} -120 -340 0 0 {name=R2
 W=1.41
-L=29.16
+L=26.99
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1620 -420 3 1 {name=R3
 W=1.41
-L=6.39
+L=5.84
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1620 -80 3 0 {name=R4
 W=1.41
-L=6.39
+L=5.84
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -29,7 +29,8 @@ xladder VRT VRB 0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12
 + TAP48 TAP49 TAP50 TAP51 TAP52 TAP53 TAP54 TAP55 TAP56 TAP57 TAP58 TAP59 TAP60 TAP61 TAP62 TAP63
 + TAP64 TAP65 TAP66 TAP67 TAP68 TAP69 nesaf_ladder
 xbias VDD1 VDD2 0 IBIAS VRB NB1 NB2 NBC VOC1 VCM2 RS RS nesaf_bias
-xcmbias VDD2 0 VOC1 VCM2 NB2 NBC PB2 RO RO nesaf_cmbias
+xreplica VDD2 0 VOC1 VOC1 NB2 PB2 RO RO nesaf_pre2
+xcmbias VDD2 0 VCM2 NBC PB2 RO nesaf_cmbias
 xpre1 VDD1 0 VINP VINN NB1 VRB TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13
 + TAP14 TAP15 TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29
 + TAP30 TAP31 TAP32 TAP33 TAP34 TAP35 TAP36 TAP37 TAP38 TAP39 TAP40 TAP41 TAP42 TAP43 TAP44 TAP45
@@ -179,6 +180,9 @@ xm4 fp VSS VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174
 xm5 fn VSS VDDD VDDD sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 xm6 VSS fp VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 xm7 VSS fn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+* the comparator's estimated input wiring
+c2 INP VSS 4f
+c3 INN VSS 4f
 .ends comparator_input
 
 .control

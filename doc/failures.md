@@ -444,3 +444,59 @@ the same offsets as before to 0.00001 mV. Device bypass would have halved each t
 tt sample 4 it settled the operating point with the second stage's outputs at 1.78 V and moved
 that offset by 0.28 mV, so it stays off. With the sine starting beside the ramps, `.ci/run` of
 commit dedd2cb took 47.5 minutes here.
+
+## The O route's load under the chain's bandwidth
+
+The first array's outputs sit 29 to 41 um up each slice, and the way down to a second-stage row
+below it runs through the VSS strap and the 44 um tap channel, about 76 um of metal3 a line. With
+the second stage's row above the array instead, each output riser continues straight up through
+the VDD1 band to the array's top edge: 36.4 um for OUTP and 33.6 um for OUTN at 7 kohm loads.
+Estimated with Magic's sky130 coefficients at 6.1 and 5.8 fF a node and put on every O node, it
+took the chain bench at ss_hot from 260.6 to 247.5 MHz (schematic second stage with its 10 fF
+estimate on Q, extracted first array), under the 250 MHz row. Drawn, the exit added 4.6 fF to
+O32P (14.6 to 19.2 fF of extracted wiring) and read 248.4 MHz. The first drawing left 0.3 um gaps
+in the band's metal3 around the risers, which broke Magic's 0.4 um spacing to metal3 wider than
+3 um (met3.3d) twice a slice; the gaps are now 0.4 um. The bandwidth came back through R1 and the
+drawn second stage (below).
+
+## R1 lowered until the second stage's loads left saturation
+
+R1 sets the V/R loop's current, and the second stage's tails mirror the same loop, while the
+common-mode loop holds the pfet loads' drop at 0.5 V and the 16 kohm resistors take a fixed share
+of the current. Lowering R1 for the first pole therefore pushed the extra current into the pfet
+loads, whose vdsat grew until they left saturation at ff_hot: the load headroom read 116.6 mV at
+7.0 kohm, 52.3 at 6.5, -11.3 at 6.0 and -76.5 at 5.5 (chain bench, drawn first array and second
+stage). Lowering the second stage's resistors with it moves that current back into them: at
+6.5 kohm and 14.4 kohm the load headroom is at least 123 mV at every corner.
+
+## The first drawn second stage cost 44 MHz
+
+The first pitch cell of the second stage had its pair at the bottom, beside the arriving inputs,
+and three 1.41 um strips a load side. Extracted, it took the chain bench from 288.7 MHz on the
+schematic to 244.6 MHz at ss_hot. Each output carried 6.3 fF of wiring, 2.6 fF of it the 30 um
+line up to the top edge, and the kit's resistor model puts the strips' own capacitance at their
+ends, 3.8 fF on each output at 300 MHz. The cell was redrawn with 0.69 um strips (two a side,
+1.0 fF on the output) and with the pair and loads at the top, so that the outputs leave in a few
+micrometres and the less sensitive inputs climb instead, in channels between the strips: 3.9 fF
+on each output and 3.9 fF on each input. With R1 at 6.5 kohm the chain bench at ss_hot read
+258.2 MHz with the first cell and 285.4 MHz with the redrawn one.
+
+## Second-stage dummies that LVS kept
+
+The pair's dummy fingers had their gates on VSS and both diffusions on S. signoff drops a device
+only when its drain, gate and source share one net, so LVS counted four nfets in the layout
+against three in the schematic. Each dummy's gate is now tied to its outer diffusion.
+
+## A fault that no longer reached the benches
+
+The planted fault pre2_load_doubled typed each second-stage load as two loads in series in the
+schematics of the stage and of the replica. Once the second stage was drawn, neither line existed
+(the replica left nesaf_cmbias), and a schematic edit would not have reached the benches, which
+simulate the extracted cell. The fault now patches the sizing calculation, so that each drawn
+strip gets the whole load's length, and the layout is rebuilt.
+
+## Reruns by hand outside signoff's settings
+
+A signoff run folder's deck, rerun by hand with ngspice, read 263 MHz where signoff had read 292
+for the same circuit, because ngspice did not find the folder's .spiceinit (ngbehavior=hsa), which
+scales the extracted netlist. Hand reruns set SPICE_USERINIT_DIR to the run folder.
