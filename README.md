@@ -40,40 +40,54 @@ The code is the number of ones in TH[63:1]. Comparator k trips at (k - 32) LSB, 
 
 ## Results
 
-Every figure below comes from the whole CI run (`.ci/run` in a fresh clone with an empty HOME) of
-commit dedd2cb, which ended SIGNOFF PASS on `signoff/nesaf.toml` and on both configurations of the
-first array, and SIGNOFF OPEN on `signoff/nesaf_sine.toml` with the row sine_excess_agreement open. The
-first preamplifier array is extracted from its layout, and every other block is its schematic with
-junction areas and estimated wire loads. The model's figures come from the model, with parameters
-from block runs of the same cells at the same corner and sample.
+Every figure in this section comes from the whole CI run (`.ci/run` in a fresh clone with an
+empty HOME) of commit 3918490, except where a line names another run. In every transistor figure
+the first preamplifier array and the second stage are extracted from their layouts, and every
+other block is its schematic with junction areas and estimated wire loads. The model's figures
+come from the model, with parameters from block runs of the same cells at the same corner and
+sample. The headline figures, worst over the four corners (tt, ss_hot, ss_cold, ff_hot):
+
+| Figure | Limit | Result |
+|---|---|---|
+| comparator-path offset sigma, untrimmed, 30 samples a corner | at most 4 mV | 2.97 mV (ff_hot) |
+| missing codes, bubbles and falls on the 128-cycle ramp | 0 | 0 at every corner |
+| chain bandwidth, worst of T_1, T_32 and T_63 | at least 250 MHz (project row: 275) | 294.6 MHz (ss_hot) |
+| chain gain | at least 15 | 16.8 (ff_hot) |
+| SNDR at 61.0 MHz on the model, five mismatch samples at ss_hot | at least 33 dB | 34.6 dB |
+| power at tt | at most 50 mW | 30.2 mW |
+
+That run ended SIGNOFF PASS on `signoff/nesaf.toml` and on the configurations of the first array
+and of the second stage's row. `signoff/nesaf_sine.toml` met every row, sine_excess_agreement
+included, and ended SIGNOFF FAIL only because `signoff/pending` still listed that row, which a
+met row must not have; the row is now off the list. The details:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | missing codes, bubbles, falls on the 128-cycle ramp | 0 each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| latest TH change after CK (ns) | at most 1.5 | 0.46 | 0.65 | 0.68 | 0.67 |
-| earliest TH change after CK (ns) | at least 0.2 | 0.34 | 0.47 | 0.47 | 0.28 |
-| latest TH change after CLK at the core's pin (ns) | at most 1.8 | 0.67 | 0.93 | 0.95 | 0.86 |
-| earliest TH change after CLK at the core's pin (ns) | at least 0.35 | 0.56 | 0.75 | 0.74 | 0.46 |
+| latest TH change after CK (ns) | at most 1.5 | 0.46 | 0.61 | 0.87 | 0.44 |
+| earliest TH change after CK (ns) | at least 0.2 | 0.35 | 0.48 | 0.47 | 0.28 |
+| latest TH change after CLK at the core's pin (ns) | at most 1.8 | 0.67 | 0.89 | 1.14 | 0.63 |
+| earliest TH change after CLK at the core's pin (ns) | at least 0.35 | 0.56 | 0.76 | 0.74 | 0.47 |
 | Gray words from d_cosim on the ramp that differ from the count of ones | 0 | 0 | 0 | 0 | 0 |
-| offset sigma, 30 samples (mV) | at most 4 | 2.71 | 2.80 | 2.51 | 2.92 |
-| first stage part, sigma1 (mV) | 3.46 (stretch) | 1.92 | 1.91 | 1.91 | 1.92 |
-| second stage part, sigma2 / A1 (mV) | 1.73 (stretch) | 1.48 | 1.57 | 1.27 | 1.69 |
-| comparator part, sigma_c / (A1 A2) (mV) | 1.0 (stretch) | 0.52 | 0.58 | 0.38 | 0.67 |
-| chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 23.8 | 21.0 | 33.6 | 18.0 |
-| chain bandwidth (MHz) | at least 250 | 318 | 261 | 281 | 370 |
-| headroom of the first-stage tails, balanced and full scale (mV) | above 0 | 91, 88 | 84, 81 | 65, 62 | 111, 107 |
-| headroom of the first-stage inputs, balanced and full scale (mV) | above 0 | 668, 217 | 541, 91 | 624, 149 | 718, 284 |
-| headroom of the second-stage inputs (mV) | above 0 | 670 | 632 | 743 | 614 |
-| headroom of the second-stage tails (mV) | above 0 | 314 | 217 | 211 | 404 |
-| headroom of the second-stage loads (mV) | above 0 | 134 | 110 | 172 | 109 |
-| ladder tap error after a full-scale step (mV) | at most 3.9 | 0.21 | 0.20 | 0.21 | 0.25 |
-| bias loops' phase margin, worse of the two (deg) | at least 60 | 75.1 | 76.3 | 70.9 | 79.3 |
-| bias loops' start-up after a supply ramp (ns) | at most 3000 | 1636 | 1790 | 1877 | 1475 |
+| offset sigma, 30 samples (mV) | at most 4 | 2.80 | 2.86 | 2.62 | 2.97 |
+| first stage part, sigma1 (mV) | 3.46 (stretch) | 2.21 | 2.20 | 2.20 | 2.22 |
+| second stage part, sigma2 / A1 (mV) | 1.73 (stretch) | 1.37 | 1.45 | 1.14 | 1.59 |
+| comparator part, sigma_c / (A1 A2) (mV) | 1.0 (stretch) | 0.54 | 0.59 | 0.39 | 0.67 |
+| chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 21.9 | 19.3 | 30.5 | 16.8 |
+| chain bandwidth (MHz) | at least 250, project row 275 | 351.6 | 294.6 | 317.6 | 400.2 |
+| headroom of the first-stage tails, balanced and full scale (mV) | above 0 | 85, 82 | 77, 74 | 60, 57 | 103, 100 |
+| headroom of the first-stage inputs, balanced and full scale (mV) | above 0 | 670, 220 | 544, 93 | 627, 153 | 721, 286 |
+| headroom of the second-stage inputs (mV) | above 0 | 676 | 636 | 748 | 619 |
+| headroom of the second-stage tails (mV) | above 0 | 293 | 193 | 193 | 382 |
+| headroom of the second-stage loads (mV) | above 0 | 147 | 129 | 184 | 123 |
+| ladder tap error after a full-scale step (mV) | at most 3.9 | 0.23 | 0.22 | 0.21 | 0.29 |
+| bias loops' phase margin, worse of the two (deg) | at least 60 | 82.1 | 83.2 | 78.3 | 85.9 |
+| bias loops' start-up after a supply ramp (ns) | at most 3000 | 1641 | 1800 | 1870 | 1493 |
 | comparator decisions at 0.5 to 100 mV overdrive | 0 wrong | 0 | 0 | 0 | 0 |
 | CLK to CK, the clock driver's delay (ns) | | 0.215 | 0.277 | 0.267 | 0.182 |
-| 60.5 MHz sine, loss against an ideal quantiser (dB) | at most 3 | 2.61 | 2.59 |  |  |
-| 60.5 MHz sine, SNDR (dB) | at least 33 (stretch) | 36.9 | 34.4 |  |  |
-| 60.5 MHz sine, SFDR (dB) | at least 45 (stretch) | 42.6 | 39.3 |  |  |
+| 60.5 MHz sine, loss against an ideal quantiser (dB) | at most 3 | 1.49 | -0.75 |  |  |
+| 60.5 MHz sine, SNDR (dB) | at least 33 (stretch) | 36.8 | 38.2 |  |  |
+| 60.5 MHz sine, SFDR (dB) | at least 45 (stretch) | 42.9 | 42.7 |  |  |
 
 The model beside the transistors, and the specification's rows on the model:
 
@@ -81,36 +95,42 @@ The model beside the transistors, and the specification's rows on the model:
 |---|---|---|---|---|---|
 | ramp, largest code difference, model against transistors | at most 1 | 1 | 1 | 1 | 1 |
 | ramp, samples whose codes differ, outside 1 mV of a DC threshold | 0 | 0 | 0 | 0 | 0 |
-| 60.5 MHz sine, largest code difference | at most 1 | 1 | 1 |  |  |
-| 60.5 MHz sine, excess error against the ideal quantiser, transistors and model (LSB²) | | 0.046, 0.074 | 0.082, 0.061 |  |  |
-| 60.5 MHz sine, the two excess errors apart (LSB²) | at most 0.02 | 0.027 (pending) | 0.021 (pending) |  |  |
-| SNDR at 61.0 MHz on the model, five mismatch samples (dB) | at least 33 | | 35.83, 35.58, 35.50, 35.65, 34.98 | | |
-| DNL on the model's thresholds, five samples (LSB) | at most 0.5 (stretch) | | 0.51, 0.41, 0.45, 0.39, 0.44 | | |
-| SFDR at 61.0 MHz on the model, five samples (dB) | at least 45 (stretch) | | 44.8, 45.9, 42.6, 44.0, 40.0 | | |
+| 60.5 MHz sine, largest code difference | at most 1 | 1 | 0 |  |  |
+| 60.5 MHz sine, excess error against the ideal quantiser, transistors and model (LSB²) | | 0.031, 0.016 | -0.012, -0.012 |  |  |
+| 60.5 MHz sine, the two excess errors apart (LSB²) | at most 0.02 | 0.016 | 0 |  |  |
+| SNDR at 61.0 MHz on the model, five mismatch samples (dB) | at least 33 | | 35.67, 35.78, 35.68, 34.64, 34.95 | | |
+| DNL on the model's thresholds, five samples (LSB) | at most 0.5 (stretch) | | 0.40, 0.45, 0.45, 0.53, 0.35 | | |
+| SFDR at 61.0 MHz on the model, five samples (dB) | at least 45 (stretch) | | 42.3, 44.5, 45.0, 39.7, 40.0 | | |
 
 The offset parts, DNL, SFDR and the transistor sine's SNDR and SFDR are stretch rows that gate
 nothing. On the ramp the model and the transistors differ by one code at a few samples at every
-corner, each within 1 mV of a threshold (at tt samples 4, 32 and 103, 0.62 to 0.73 mV from it). The
-sine's loss is now taken against an ideal quantiser fed with the chain's own gain and delay at the
-input frequency, from the block runs (|H(jw)|, arg H and t_s), so it no longer depends on the sine's
-phase. It reads 2.61 dB at tt against 2.17 dB with the delay fitted to the codes as before.
-The model's excess error lies 0.027 LSB² above the transistors' at tt and 0.021 LSB² below them at
-ss_hot. At tt four near-quarter-scale samples sit within 0.02 LSB of the model's thresholds and the
-transistors decide them as if 1 to 2 ps later (`doc/failures.md`); that row is pending after three
-recorded attempts, with these figures as its best. Power at tt over the ramp is 27.9 mW in all (row: at most 50 mW):
+corner, each within 1 mV of a threshold. The sine's loss is taken against an ideal quantiser fed
+with the chain's own gain and delay at the input frequency, from the block runs (|H(jw)|, arg H
+and t_s); over 64 samples it can come out below zero, as at ss_hot, where the transistors'
+codes equal the model's at every sample. sine_excess_agreement, open after three recorded attempts
+at 0.027 LSB² (tt) and 0.021 LSB² (ss_hot) with the schematic second stage, reads 0.016 and 0 with
+the drawn one; which change moved it was not isolated. The latest TH change at ss_cold rose from
+0.68 to 0.87 ns after CK (0.95 to 1.14 ns after CLK), inside both rows and the encoder's 1.8 ns.
 
-| Block | Budget | tt |
-|---|---|---|
-| first array, VDD1 | 16 mW | 16.6 mW (over) |
-| second stage, replica and bias, VDD2 | 6 mW | 9.97 mW (over) |
-| comparators and clock, VDDD | 2 mW | 1.12 mW |
-| ladder, from VRT and VRB | 1 mW | 0.042 mW |
+Power at tt over the ramp, before (CI run of commit dedd2cb: 7 kohm first-stage loads, the second
+stage a schematic without dummies) and after (this run: 6.5 kohm, the drawn second stage with its
+two dummies):
 
-The first array and the second stage both draw their current from the V/R loop, whose current
-rose by 14 % when the loads went from 8 to 7 kohm for the chain's bandwidth with the drawn array.
-VDDD carries the comparators, the clock driver and the encoder's 63 input buffers, which the
-ramp loads TH with. The comparator takes 171 fJ a decision at tt. Every row not met, and every part not built, is in
-`signoff/pending`, which CI prints.
+| Block | Budget | before | after |
+|---|---|---|---|
+| first array, VDD1 | 16 mW | 16.6 mW (over) | 17.9 mW (over) |
+| second stage, replica, dummies and bias, VDD2 | 6 mW | 9.97 mW (over) | 10.9 mW (over) |
+| comparators and clock, VDDD | 2 mW | 1.12 mW | 1.14 mW |
+| ladder, from VRT and VRB | 1 mW | 0.042 mW | 0.042 mW |
+| all | 50 mW | 27.9 mW | 30.2 mW |
+
+The first array and the second stage both draw their current from the V/R loop, which carries
+V_D1 / R1 a tail. It rose by 14 % when the loads went from 8 to 7 kohm for the chain's bandwidth
+with the drawn array, and by 8 % more at 6.5 kohm with the O exits drawn. The two dummy second
+stages draw about 0.3 mW of the VDD2 figure. VDDD carries the comparators, the clock driver and
+the encoder's 63 input buffers, which the ramp loads TH with. The comparator takes 170 fJ a
+decision at tt. Every row not met, and every part not built, is in `signoff/pending`, which CI
+prints.
 
 The logic, from the same run:
 
@@ -387,39 +407,49 @@ behind every locked row.
 
 ## Run times and memory
 
-Each bench's time for one run in the CI run of commit dedd2cb (`.ci/run` in a fresh clone with an
+Each bench's time for one run in the CI run of commit 3918490 (`.ci/run` in a fresh clone with an
 empty HOME, 8 cores), read from the times of each run's files, and the peak memory of its largest
 process. The ramp, sine and sndr benches log the peak of each program that they start; for the
-others it was read with GNU `time -v` around one `signoff sim` at tt of the same benches (offset
-with two samples, flow and encoder once).
+others it was read with GNU `time -v` around one `signoff sim` at tt of the same tree (offset
+with two samples), and the flow's and the encoder's are those of commit dedd2cb, whose logic is
+unchanged.
 
 | Bench | Minutes a run | CPU minutes in CI | Peak memory (MiB) |
 |---|---|---|---|
-| ramp (block runs, model, transistors, encoder replay) | 24.5 to 24.8 (4.7 to 4.8, 0.1, 19.5 to 20.0, 0.1) | 98.5 | 2754 |
-| offset, one sample | 0.5 to 1.2 | 75.4 | 1084 |
-| sine (block runs, model, transistors) | 18.7 (4.7 to 4.8, 0.03, 13.8 to 13.9) | 37.4 | 2738 |
-| sndr, one sample (block runs, model) | 6.1 to 6.8 (4.8 to 5.4, 1.2 to 1.4) | 32.0 | 1553 |
-| tap | 4.3 to 4.9 | 18.6 | 2729 |
-| comp | 3.9 to 4.1 | 16.2 | 1232 |
-| replica | 1.4 to 1.6 | 5.9 | 1205 |
-| chain | 1.0 to 1.1 | 4.1 | 1565 |
-| flow (ORFS on two cores, three timing sessions, gate-level bench) | 1.9 | 3.8 | 681 |
-| encoder | 0.03 | 0.03 | 102 |
+| ramp (block runs, model, transistors, encoder replay) | 20.6 to 20.8 (3.4 to 3.7, 0.05, 16.9 to 17.1, 0.05) | 82.6 | 2962 |
+| offset, one sample | 0.4 to 0.9 | 53.8 | 1115 |
+| sine (block runs, model, transistors) | 14.6 to 14.7 (3.3 to 3.4, 0.03, 11.2 to 11.3) | 29.2 | 2947 |
+| sndr, one sample (block runs, model) | 4.6 to 4.8 (3.3 to 3.5, 1.3) | 23.6 | 1750 |
+| tap | 3.2 to 3.4 | 13.3 | 2938 |
+| comp | 2.0 to 2.1 | 8.0 | 1232 |
+| replica | 1.2 to 1.6 | 5.7 | 1414 |
+| chain | 0.8 to 0.9 | 3.3 | 1774 |
+| flow (ORFS on two cores, three timing sessions, gate-level bench) | 1.8 | 3.6 | 681 |
+| encoder | 0.05 | 0.05 | 102 |
+| `signoff/pre2_array.toml`, the whole configuration | 1.4 | 1.4 | 524 |
 
-The whole CI run took 47.5 minutes (2852 s by the shell's clock). Its parts, one after the other:
-45 s for the installs, the netlists, the layout and the pytest tests, then 46.8 minutes of
-`signoff run signoff/nesaf.toml` at six runs at a time (44.4 for its rows, 2.5 for the three
+The drawn second stage and its extraction cost the ramp about a fifth: `signoff sim
+signoff/nesaf.toml ramp --corner tt` on this host, beside other runs, took 19.9 minutes (block runs
+3.1, transistors 16.2) at peak 2754 MiB on commit 179404a, and 24.0 minutes (3.9 and 19.5) at peak
+2962 MiB on this tree with the second stage drawn. In the two CI runs, with six runs at a time,
+the ramps took 24.5 to 24.8 minutes (commit dedd2cb) and 20.6 to 20.8 (commit 3918490), so the
+host's own variation, about a fifth, is as large as the cost. The block runs grew from 1553 to
+1750 MiB.
+
+The whole CI run of commit 3918490 took 36.5 minutes (2190 s by the shell's clock). Its parts: about
+a minute for the installs, the netlists, the layouts and the pytest tests, then 35.5 minutes of
+`signoff run signoff/nesaf.toml` at six runs at a time (33.4 for its rows, 2.4 for the three
 faults, which rerun chain_gain and chain_bw at every corner and the encoder bench). Beside it
-`signoff/nesaf_sine.toml` ran its two sines one after the other and ended 38.4 minutes in, and the
-first array's configurations ran one run at a time and ended 14.2 (`signoff/pre1_array.toml`) and
-20.0 minutes in (`signoff/pre1_rails.toml`). In the main run the four ramps started beside two
-offset samples and ended 24.8 minutes in, the last offset 29.3 minutes in, and the taps, sndr,
-flow and comparator runs followed, the comparators last (36.5 to 44.0 minutes). The largest memory
-in use, sampled every 15 s with `free`, was 18,271 MiB of 24,101, 19 minutes in, with the four
-ramps, a sine, two offset samples and a first-array run in memory. `.ci/run` of commit 62d6277,
-whose schematics are redrawn with the same netlists, passed in the same way in 37.6 minutes (2257
-s) with the same verdicts and at most 18,277 MiB in use; its ramps took 20.4 to 21.4 minutes
-against 24.5 to 24.8, so the same work varies by about a fifth on this host.
+`signoff/nesaf_sine.toml` ran its two sines one after the other and ended 30.3 minutes in, and the
+drawn arrays' configurations ran one run at a time and ended 11.9 (`signoff/pre1_array.toml`),
+16.9 (`signoff/pre1_rails.toml`) and 18.3 minutes in (`signoff/pre2_array.toml`). In the main run
+the four ramps started beside two offset samples and ended about 22 minutes in, and the last
+offset, the taps, sndr, flow and comparator runs followed. Memory was sampled every 15 s with
+`free` only from 20 minutes in, where it read at most 18,247 MiB of 24,101; the largest use
+before that, with the four ramps, a sine, two offset samples and an array run in memory, was not
+sampled. The earlier runs' peaks were 18,271 MiB (commit dedd2cb) and 18,277 MiB (commit 62d6277)
+with the same runs in memory; each whole-core run now holds about 0.2 GiB more, about 1 GiB more
+for the four ramps and the sine together.
 
 ## Files
 

@@ -500,3 +500,10 @@ strip gets the whole load's length, and the layout is rebuilt.
 A signoff run folder's deck, rerun by hand with ngspice, read 263 MHz where signoff had read 292
 for the same circuit, because ngspice did not find the folder's .spiceinit (ngbehavior=hsa), which
 scales the extracted netlist. Hand reruns set SPICE_USERINIT_DIR to the run folder.
+
+## A pending row left under a met row
+
+`.ci/run` of commit 3918490 ended with rc 2 after 36.5 minutes: `signoff/nesaf_sine.toml` met
+sine_excess_agreement (0.016 LSB² at tt, 0 at ss_hot) with the drawn second stage, and signoff
+fails a configuration whose pending list holds a row under which nothing fails. The row was taken
+off `signoff/pending`; every other configuration of that run ended SIGNOFF PASS.
