@@ -55,7 +55,8 @@ PATH_COLOURS = {1: "tab:orange", 32: "tab:blue", 63: "tab:green"}
 CORNER_STYLES = {"tt": "-", "ss_hot": "--"}
 TH = [f"th{bit}" for bit in range(1, thermometer.WIDTH + 1)]
 
-NETLISTS = "In every run the first preamplifier array is extracted from its layout, and the other blocks are schematics."
+NETLISTS = ("In every run the first preamplifier array and the second stage are extracted from their layouts, "
+            "and the other blocks are schematics.")
 
 
 class PlotError(Exception):

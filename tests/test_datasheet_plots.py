@@ -80,7 +80,7 @@ def test_draws_the_plots_and_captions(build, tmp_path):
     for name in PLOTS:
         line = next(line for line in captions if line.startswith(f"**{name}**"))
         assert f"CI run of commit {COMMIT}, signoff/nesaf" in line
-        assert "extracted from its layout" in line
+        assert "extracted from their layouts" in line
 
 
 def test_reads_the_runs(build):

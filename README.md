@@ -41,7 +41,8 @@ The code is the number of ones in TH[63:1]. Comparator k trips at (k - 32) LSB, 
 ## Results
 
 Every figure in this section comes from the whole CI run (`.ci/run` in a fresh clone with an
-empty HOME) of commit 3918490, except where a line names another run. In every transistor figure
+empty HOME) of commit 3c2c162, which ended SIGNOFF PASS on every configuration, except where a
+line names another run. The CI run of commit 3918490, the same design, printed the same figures. In every transistor figure
 the first preamplifier array and the second stage are extracted from their layouts, and every
 other block is its schematic with junction areas and estimated wire loads. The model's figures
 come from the model, with parameters from block runs of the same cells at the same corner and
@@ -56,10 +57,9 @@ sample. The headline figures, worst over the four corners (tt, ss_hot, ss_cold, 
 | SNDR at 61.0 MHz on the model, five mismatch samples at ss_hot | at least 33 dB | 34.6 dB |
 | power at tt | at most 50 mW | 30.2 mW |
 
-That run ended SIGNOFF PASS on `signoff/nesaf.toml` and on the configurations of the first array
-and of the second stage's row. `signoff/nesaf_sine.toml` met every row, sine_excess_agreement
+In the run of commit 3918490, `signoff/nesaf_sine.toml` met every row, sine_excess_agreement
 included, and ended SIGNOFF FAIL only because `signoff/pending` still listed that row, which a
-met row must not have; the row is now off the list. The details:
+met row must not have; commit 3c2c162 took the row off the list. The details:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -450,6 +450,15 @@ before that, with the four ramps, a sine, two offset samples and an array run in
 sampled. The earlier runs' peaks were 18,271 MiB (commit dedd2cb) and 18,277 MiB (commit 62d6277)
 with the same runs in memory; each whole-core run now holds about 0.2 GiB more, about 1 GiB more
 for the four ramps and the sine together.
+
+`.ci/run` of commit 3c2c162, which differs from commit 3918490 in documents and the pending list
+only, passed in 47.7 minutes (2859 s) with every configuration SIGNOFF PASS and the same figures
+to six digits. Its ramps took 24.1 to 24.6 minutes (block runs 4.1 to 4.5, transistors 19.6 to
+20.4) against 20.6 to 20.8 in the run before, the host's own variation again, and the sines 17.4
+and 19.1. Memory, sampled every 15 s with `free` from the start, peaked at 19,352 MiB of 24,101,
+18.5 minutes in, with the four ramps, a sine and two offset samples in memory; no run was killed.
+That leaves 2.3 minutes under the 50 that CI may take here, so the comparator row and the
+power-down benches must each be costed against it before they are built.
 
 ## Files
 

@@ -8,7 +8,7 @@ a V/R loop and the second stage's output common mode by replica bias, so gain an
 over process, supply and temperature. The comparator-path offset sigma is at most 2.97 mV
 untrimmed (4 mV allowed), with no missing codes at any corner.
 
-Unless a figure says otherwise, it comes from the CI run of commit 3918490 (`.ci/run` in a fresh
+Unless a figure says otherwise, it comes from the CI run of commit 3c2c162 (`.ci/run` in a fresh
 clone with an empty HOME). In every transistor figure the first preamplifier array and the second
 stage are extracted from their layouts and every other block is its schematic, with junction
 areas and estimated wire loads. Figures marked "model" come from the real-number model with parameters from block runs of
@@ -208,7 +208,7 @@ The first preamplifier array and the second stage are drawn in Magic from the PD
 generators, and every bench simulates them extracted. The second stage is a 12 um pitch cell,
 66 copies of which abut into a row above the first array (the replica, two dummies and the 63
 paths), each path above its own slice and taking that slice's outputs on metal3 at the array's
-top edge. Each configuration below ended SIGNOFF PASS in the CI run of commit 3918490.
+top edge. Each configuration below ended SIGNOFF PASS in the CI run of commit 3c2c162.
 
 | Check | First array (`signoff/pre1_array.toml`, `signoff/pre1_rails.toml`) | Second-stage row (`signoff/pre2_array.toml`) |
 |---|---|---|
