@@ -47,8 +47,8 @@ xpre1 VDD1 0 VINP VINN NB1 VRB TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP1
 + nesaf_pre1_array
 
 * second stages and the row's two dummies: with the replica's, 132 pfet gates load PB2
-xpre2_dummy_low VDD2 0 VOC1 VOC1 NB2 PB2 DUMMY_LOW_P DUMMY_LOW_N nesaf_pre2
-xpre2_dummy_high VDD2 0 VOC1 VOC1 NB2 PB2 DUMMY_HIGH_P DUMMY_HIGH_N nesaf_pre2
+xdummy_low VDD2 0 VOC1 VOC1 NB2 PB2 DUMMY_LOW_P DUMMY_LOW_N nesaf_pre2
+xdummy_high VDD2 0 VOC1 VOC1 NB2 PB2 DUMMY_HIGH_P DUMMY_HIGH_N nesaf_pre2
 xpre2_1 VDD2 0 O1P O1N NB2 PB2 Q1P Q1N nesaf_pre2
 xpre2_2 VDD2 0 O2P O2N NB2 PB2 Q2P Q2N nesaf_pre2
 xpre2_3 VDD2 0 O3P O3N NB2 PB2 Q3P Q3N nesaf_pre2

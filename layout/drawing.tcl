@@ -54,3 +54,10 @@ proc place {name x y {orientation 0}} {
     box values $x $y $x $y
     getcell $name $orientation child 0 0
 }
+
+# a port label on a copy of the wire under it, the rectangle given
+proc port_rect {name layer x0 y0 x1 y1 index} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make $index
+}

@@ -340,10 +340,7 @@ via1 $x_t1 $t1_bottom
 # ---------------------------------------------------------------- ports
 # a label sits on a copy of the wire under it, as wide as that wire
 proc port_label {name layer x y index {half 32}} {
-    box values [expr {$x - 100}] [expr {$y - $half}] [expr {$x + 100}] [expr {$y + $half}]
-    paint $layer
-    label $name c $layer
-    port make $index
+    port_rect $name $layer [expr {$x - 100}] [expr {$y - $half}] [expr {$x + 100}] [expr {$y + $half}] $index
 }
 set index 0
 # the supplies on their metal5 bands at the array's centre, where the core joins them, so that

@@ -38,12 +38,6 @@ proc well_tap {x y0 y1} {
     rect metal1 [expr {$x - 70}] [expr {$y0 + 10}] [expr {$x + 70}] [expr {$y1 - 10}]
 }
 
-# a label sits on a copy of the wire under it
-proc port_label {name layer x0 y0 x1 y1 index} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make $index
-}
 
 # ---------------------------------------------------------------- plan
 set WIDTH 2400
@@ -237,15 +231,15 @@ stack $X_VDD_RIGHT $y_load_middle
 # ---------------------------------------------------------------- labels
 set index 0
 lassign $VDD_M5 y0 y1
-port_label VDD2 metal5 1000 $y0 1400 $y1 [incr index]
+port_rect VDD2 metal5 1000 $y0 1400 $y1 [incr index]
 lassign $VSS_M5 y0 y1
-port_label VSS metal5 1000 $y0 1400 $y1 [incr index]
-port_label INP metal3 [expr {$X_INP - 30}] 0 [expr {$X_INP + 30}] 60 [incr index]
-port_label INN metal3 [expr {$X_INN - 30}] 0 [expr {$X_INN + 30}] 60 [incr index]
-port_label NB2 metal2 0 [expr {$y_tail - 32}] 200 [expr {$y_tail + 32}] [incr index]
-port_label PB2 metal2 0 [expr {$y_pb2 - 32}] 200 [expr {$y_pb2 + 32}] [incr index]
-port_label OUTP metal3 [expr {$X_OUTP - 30}] [expr {$HEIGHT - 60}] [expr {$X_OUTP + 30}] $HEIGHT [incr index]
-port_label OUTN metal3 [expr {$X_OUTN - 30}] [expr {$HEIGHT - 60}] [expr {$X_OUTN + 30}] $HEIGHT [incr index]
+port_rect VSS metal5 1000 $y0 1400 $y1 [incr index]
+port_rect INP metal3 [expr {$X_INP - 30}] 0 [expr {$X_INP + 30}] 60 [incr index]
+port_rect INN metal3 [expr {$X_INN - 30}] 0 [expr {$X_INN + 30}] 60 [incr index]
+port_rect NB2 metal2 0 [expr {$y_tail - 32}] 200 [expr {$y_tail + 32}] [incr index]
+port_rect PB2 metal2 0 [expr {$y_pb2 - 32}] 200 [expr {$y_pb2 + 32}] [incr index]
+port_rect OUTP metal3 [expr {$X_OUTP - 30}] [expr {$HEIGHT - 60}] [expr {$X_OUTP + 30}] $HEIGHT [incr index]
+port_rect OUTN metal3 [expr {$X_OUTN - 30}] [expr {$HEIGHT - 60}] [expr {$X_OUTN + 30}] $HEIGHT [incr index]
 
 # the tail node, for probes on the extracted netlist
 box values [expr {$CENTRE - 23}] [expr {$y_pair_top + 80}] [expr {$CENTRE + 23}] [expr {$y_pair_top + 120}]

@@ -69,28 +69,22 @@ strap $high_inputs $Y_VOC1
 strap $replica_outputs $Y_RO
 
 # ---------------------------------------------------------------- ports
-# a label sits on a copy of the wire under it
-proc port_label {name layer x0 y0 x1 y1 index} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make $index
-}
 set index 0
 
 # the bands at the row's centre, where the core feeds them
 set centre [expr {([column_x 2] + [column_x [expr {$PATHS + 5}]]) / 2}]
 foreach net {VDD2 VSS NB2 PB2} {
     lassign $PIN($net) layer x0 y0 x1 y1
-    port_label $net $layer [expr {$centre - 200}] $y0 [expr {$centre + 200}] $y1 [incr index]
+    port_rect $net $layer [expr {$centre - 200}] $y0 [expr {$centre + 200}] $y1 [incr index]
 }
 
 # VOC1 in two pieces, which the level above joins
 set x_low [lindex $low_inputs 1]
-port_label VOC1 metal2 [expr {$x_low + 100}] [expr {$Y_VOC1 - 32}] [expr {$x_low + 300}] [expr {$Y_VOC1 + 32}] [incr index]
+port_rect VOC1 metal2 [expr {$x_low + 100}] [expr {$Y_VOC1 - 32}] [expr {$x_low + 300}] [expr {$Y_VOC1 + 32}] [incr index]
 set x_high [lindex $high_inputs 0]
-port_label VOC1 metal2 [expr {$x_high + 100}] [expr {$Y_VOC1 - 32}] [expr {$x_high + 300}] [expr {$Y_VOC1 + 32}] $index
+port_rect VOC1 metal2 [expr {$x_high + 100}] [expr {$Y_VOC1 - 32}] [expr {$x_high + 300}] [expr {$Y_VOC1 + 32}] $index
 set x_replica [lindex $replica_outputs 0]
-port_label RO metal2 [expr {$x_replica + 100}] [expr {$Y_RO - 32}] [expr {$x_replica + 300}] [expr {$Y_RO + 32}] [incr index]
+port_rect RO metal2 [expr {$x_replica + 100}] [expr {$Y_RO - 32}] [expr {$x_replica + 300}] [expr {$Y_RO + 32}] [incr index]
 
 # each path's inputs at the bottom edge, its outputs at the top edge
 foreach {prefix pins} {O {INP INN} Q {OUTP OUTN}} {
@@ -98,7 +92,7 @@ foreach {prefix pins} {O {INP INN} Q {OUTP OUTN}} {
         set x [column_x [expr {$k + 3}]]
         foreach cell_pin $pins side {P N} {
             lassign $PIN($cell_pin) layer x0 y0 x1 y1
-            port_label $prefix$k$side $layer [expr {$x + $x0}] $y0 [expr {$x + $x1}] $y1 [incr index]
+            port_rect $prefix$k$side $layer [expr {$x + $x0}] $y0 [expr {$x + $x1}] $y1 [incr index]
         }
     }
 }
