@@ -246,6 +246,11 @@ Later cases
        ``signoff/nesaf.toml`` at once, which by signoff's row order never puts the ramps (3.3 GB
        each) beside the sines, with the first array's configurations beside it.
      - The CI run's times and memory in the README.
+   * - R37. The offset headline's first-stage part lay below the drawn array's own sigma1, and the
+       tap row named no delay after the step.
+     - moderate
+     - Plan with the array's sigma1; name the tap bench's 4 ns.
+     - README and datasheet.
 
 The logic
 ---------

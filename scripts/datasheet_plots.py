@@ -469,7 +469,8 @@ def offset_plot(found, out, origin):
     others = corner_list([f"{value:.2f} {unit} at {name}" for name, value in sigmas.items()])
     caption = (f"Input-referred offset of the middle comparator path of a section of the averaged array over "
                f"{offsets.size} mismatch samples at {corner}, the corner with the largest sigma. The limit on "
-               f"sigma is {bound:g} {unit}, and sigma is {others}. "
+               f"sigma is {bound:g} {unit}, and these samples read {others}; the figure to plan with is in "
+               f"the datasheet's offset budget. "
                f"{origin(found['runs']['nesaf'], 'offset bench', f'{corner}, samples 1 to {offsets.size}')}. {NETLISTS}")
     save(fig, out / "offset_histogram.png", axes.get_title(), caption)
     return caption

@@ -81,6 +81,8 @@ def test_draws_the_plots_and_captions(build, tmp_path):
         line = next(line for line in captions if line.startswith(f"**{name}**"))
         assert f"CI run of commit {COMMIT}, signoff/nesaf" in line
         assert "extracted from their layouts" in line
+    offset = next(line for line in captions if line.startswith("**offset_histogram.png**"))
+    assert "the figure to plan with is in the datasheet's offset budget" in offset
 
 
 def test_reads_the_runs(build):

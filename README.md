@@ -50,7 +50,7 @@ sample. The headline figures, worst over the four corners (tt, ss_hot, ss_cold, 
 
 | Figure | Limit | Result |
 |---|---|---|
-| comparator-path offset sigma, untrimmed, 30 samples a corner | at most 4 mV | 2.97 mV (ff_hot) |
+| comparator-path offset sigma, untrimmed, to plan with | at most 4 mV | 3.30 mV (ff_hot) |
 | missing codes, bubbles and falls on the 128-cycle ramp | 0 | 0 at every corner |
 | chain bandwidth, worst of T_1, T_32 and T_63 | at least 250 MHz (project row: 275) | 294.6 MHz (ss_hot) |
 | chain gain | at least 15 | 16.8 (ff_hot) |
@@ -69,10 +69,11 @@ met row must not have; commit 3c2c162 took the row off the list. The details:
 | latest TH change after CLK at the core's pin (ns) | at most 1.8 | 0.67 | 0.89 | 1.14 | 0.63 |
 | earliest TH change after CLK at the core's pin (ns) | at least 0.35 | 0.56 | 0.76 | 0.74 | 0.47 |
 | Gray words from d_cosim on the ramp that differ from the count of ones | 0 | 0 | 0 | 0 | 0 |
-| offset sigma, 30 samples (mV) | at most 4 | 2.80 | 2.86 | 2.62 | 2.97 |
+| offset sigma, the offset bench's 30 samples (mV) | at most 4 | 2.80 | 2.86 | 2.62 | 2.97 |
 | first stage part, sigma1 (mV) | 3.46 (stretch) | 2.21 | 2.20 | 2.20 | 2.22 |
 | second stage part, sigma2 / A1 (mV) | 1.73 (stretch) | 1.37 | 1.45 | 1.14 | 1.59 |
 | comparator part, sigma_c / (A1 A2) (mV) | 1.0 (stretch) | 0.54 | 0.59 | 0.39 | 0.67 |
+| offset sigma to plan with, root sum (mV) | at most 4 | 3.17 | 3.22 | 3.06 | 3.30 |
 | chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 21.9 | 19.3 | 30.5 | 16.8 |
 | chain bandwidth (MHz) | at least 250, project row 275 | 351.6 | 294.6 | 317.6 | 400.2 |
 | headroom of the first-stage tails, balanced and full scale (mV) | above 0 | 85, 82 | 77, 74 | 60, 57 | 103, 100 |
@@ -80,7 +81,7 @@ met row must not have; commit 3c2c162 took the row off the list. The details:
 | headroom of the second-stage inputs (mV) | above 0 | 676 | 636 | 748 | 619 |
 | headroom of the second-stage tails (mV) | above 0 | 293 | 193 | 193 | 382 |
 | headroom of the second-stage loads (mV) | above 0 | 147 | 129 | 184 | 123 |
-| ladder tap error after a full-scale step (mV) | at most 3.9 | 0.23 | 0.22 | 0.21 | 0.29 |
+| ladder tap error at decisions 4 to 28 ns after a full-scale step (mV) | at most 3.9 | 0.23 | 0.22 | 0.21 | 0.29 |
 | bias loops' phase margin, worse of the two (deg) | at least 60 | 82.1 | 83.2 | 78.3 | 85.9 |
 | bias loops' start-up after a supply ramp (ns) | at most 3000 | 1641 | 1800 | 1870 | 1493 |
 | comparator decisions at 0.5 to 100 mV overdrive | 0 wrong | 0 | 0 | 0 | 0 |
@@ -101,6 +102,11 @@ The model beside the transistors, and the specification's rows on the model:
 | SNDR at 61.0 MHz on the model, five mismatch samples (dB) | at least 33 | | 35.67, 35.78, 35.68, 34.64, 34.95 | | |
 | DNL on the model's thresholds, five samples (LSB) | at most 0.5 (stretch) | | 0.40, 0.45, 0.45, 0.53, 0.35 | | |
 | SFDR at 61.0 MHz on the model, five samples (dB) | at least 45 (stretch) | | 42.3, 44.5, 45.0, 39.7, 40.0 | | |
+
+The offset bench's 30 samples drew a first-stage part of 2.20 to 2.22 mV, below the drawn array's
+own sigma1 of 2.77 to 2.81 mV on its 30 samples (`signoff/pre1_array.toml`); the row to plan with
+puts the array's largest in place of that part and adds the other two in root sum. A full-scale
+step that ends just before a decision leaves more than 3.9 mV on the taps at that decision.
 
 The offset parts, DNL, SFDR and the transistor sine's SNDR and SFDR are stretch rows that gate
 nothing. On the ramp the model and the transistors differ by one code at a few samples at every
@@ -317,9 +323,10 @@ Each output node carries 18.9 fF (OUTP) and 17.8 fF (OUTN) of extracted wiring, 
 values lie so close; a new geometry reorders the extracted devices and with them the draws, so
 the 7 kohm array read 3.07 to 3.10 mV on the same seeds. The same bench with 8 kohm loads and
 10/0.5 tails (commit f70e459) read 1.93 mV on these seeds and 2.58 mV on a second set
-(`--seed 2`). The offset bench of `signoff/nesaf.toml` reads the first
-stage's part as 1.91 to 1.92 mV on its own draws. Extracted and schematic samples cannot be
-paired, because ngspice hands out the mismatch draws in netlist order, which extraction changes.
+(`--seed 2`). The offset bench of `signoff/nesaf.toml` reads the same extracted array inside the
+whole core on other draws, and its first-stage part lies lower (Results). The two benches' samples
+cannot be paired, because ngspice hands out the mismatch draws in netlist order, which differs
+between their netlists.
 
 `signoff/pre1_rails.toml` (kind analog) extracts the same layout with wiring resistance and runs
 the `rails` bench, an operating point of the array with the ladder and the bias cell at

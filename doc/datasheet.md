@@ -5,8 +5,8 @@ thermometer-to-Gray encoder on sky130_fd_sc_hd. A single res_high_po ladder give
 of every threshold, two averaged preamplifier stages amplify each threshold crossing, and 63
 double-tail comparators decide on the rising clock edge. The first stage's tail current is held by
 a V/R loop and the second stage's output common mode by replica bias, so gain and headroom hold
-over process, supply and temperature. The comparator-path offset sigma is at most 2.97 mV
-untrimmed (4 mV allowed), with no missing codes at any corner.
+over process, supply and temperature. The untrimmed comparator-path offset sigma to plan with is
+3.3 mV at worst (4 mV allowed; see the offset budget), with no missing codes at any corner.
 
 Unless a figure says otherwise, it comes from the CI run of commit 3c2c162 (`.ci/run` in a fresh
 clone with an empty HOME). In every transistor figure the first preamplifier array and the second
@@ -74,10 +74,11 @@ ways, sf, fs, both temperature ends, 1.7 V) are run outside CI by `make crossing
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|---|
 | missing codes, bubbles, falls on the 128-cycle ramp | 0 each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | transistors |
-| offset sigma, 30 samples (mV) | at most 4 | 2.80 | 2.86 | 2.62 | 2.97 | transistors |
+| offset sigma, the offset bench's 30 samples (mV) | at most 4 | 2.80 | 2.86 | 2.62 | 2.97 | transistors |
+| offset sigma to plan with, from the offset budget (mV) | at most 4 | 3.17 | 3.22 | 3.06 | 3.30 | transistors |
 | chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 21.9 | 19.3 | 30.5 | 16.8 | transistors |
 | chain bandwidth (MHz) | at least 250, project row 275 | 352 | 295 | 318 | 400 | transistors |
-| ladder tap error after a full-scale step (mV) | at most 3.9 | 0.23 | 0.22 | 0.21 | 0.29 | transistors |
+| ladder tap error at decisions 4 to 28 ns after a full-scale step (mV) | at most 3.9 | 0.23 | 0.22 | 0.21 | 0.29 | transistors |
 | bias loops' phase margin, worse of the two (deg) | at least 60 | 82.1 | 83.2 | 78.3 | 85.9 | transistors |
 | bias loops' start-up after a supply ramp (ns) | at most 3000 | 1641 | 1800 | 1870 | 1493 | transistors |
 | comparator decisions at 0.5 to 100 mV overdrive | 0 wrong | 0 | 0 | 0 | 0 | schematic comparator |
@@ -89,6 +90,9 @@ ways, sf, fs, both temperature ends, 1.7 V) are run outside CI by `make crossing
 | DNL of the thresholds, five samples (LSB) | at most 0.5 (stretch) | | 0.35 to 0.53 | | | model |
 | SFDR at 61.0 MHz, five samples (dB) | at least 45 (stretch) | | 39.7 to 45.0 | | | model |
 | power (mW) | at most 50 | 30.2 | | | | transistors |
+
+A full-scale step that ends just before a decision leaves more than 3.9 mV on the taps at that
+decision.
 
 The converter's Nyquist SNDR is the model's 4096-sample figure: 34.6 to 35.8 dB at ss_hot over
 five mismatch samples (sndr bench). A 64-sample transistor sine is a noisy figure, because a few
@@ -142,14 +146,20 @@ value a mismatch sample, and split into its parts at each sample.
 | first stage, sigma1 | 3.46 | 2.21 | 2.20 | 2.20 | 2.22 |
 | second stage, sigma2 / A1 | 1.73 | 1.37 | 1.45 | 1.14 | 1.59 |
 | comparator, sigma_c / (A1 A2) | 1.0 | 0.54 | 0.59 | 0.39 | 0.67 |
-| the whole path | 4.0 | 2.80 | 2.86 | 2.62 | 2.97 |
+| the whole path, these samples | 4.0 | 2.80 | 2.86 | 2.62 | 2.97 |
+| the whole path to plan with | 4.0 | 3.17 | 3.22 | 3.06 | 3.30 |
+
+The first four rows come from the offset bench's 30 samples. Their first-stage part, 2.20 to
+2.22 mV, lies below the drawn array's own sigma1 of 2.77 to 2.81 mV over the four corners on its
+own 30 samples (`signoff/pre1_array.toml`, 3.46 allowed). The last row puts the array's largest,
+2.81 mV, in place of the first-stage part and adds the second-stage and comparator parts above in
+root sum: the figure to plan with.
 
 ![Offset over 30 samples at ff_hot](plots/offset_histogram.png)
 
-The averaging divides the first stage's own pair mismatch by about 2.8. The drawn array alone,
-extracted, reads sigma1 of 2.77 to 2.81 mV on its own 30 seeds over the four corners
-(`signoff/pre1_array.toml`), against 3.46 allowed. The second stage's 0.69 um load strips add
-about 0.5 mV to its own input-referred offset beside the pair's 4.3 mV (`scripts/budget.py`).
+The averaging divides the first stage's own pair mismatch by about 2.8. The second stage's 0.69 um
+load strips add about 0.5 mV to its own input-referred offset beside the pair's 4.3 mV
+(`scripts/budget.py`).
 
 ## Chain
 
