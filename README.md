@@ -73,7 +73,7 @@ met row must not have; commit 3c2c162 took the row off the list. The details:
 | first stage part, sigma1 (mV) | 3.46 (stretch) | 2.21 | 2.20 | 2.20 | 2.22 |
 | second stage part, sigma2 / A1 (mV) | 1.73 (stretch) | 1.37 | 1.45 | 1.14 | 1.59 |
 | comparator part, sigma_c / (A1 A2) (mV) | 1.0 (stretch) | 0.54 | 0.59 | 0.39 | 0.67 |
-| offset sigma to plan with, root sum (mV) | at most 4 | 3.17 | 3.22 | 3.06 | 3.30 |
+| offset sigma to plan with, root sum (mV) | at most 4 | 3.17 | 3.21 | 3.05 | 3.30 |
 | chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 21.9 | 19.3 | 30.5 | 16.8 |
 | chain bandwidth (MHz) | at least 250, project row 275 | 351.6 | 294.6 | 317.6 | 400.2 |
 | headroom of the first-stage tails, balanced and full scale (mV) | above 0 | 85, 82 | 77, 74 | 60, 57 | 103, 100 |
@@ -466,6 +466,12 @@ and 19.1. Memory, sampled every 15 s with `free` from the start, peaked at 19,35
 18.5 minutes in, with the four ramps, a sine and two offset samples in memory; no run was killed.
 That leaves 2.3 minutes under the 50 that CI may take here, so the comparator row and the
 power-down benches must each be costed against it before they are built.
+
+`.ci/run` of commit 2c2ab0b, which changes documents only, passed in 57.0 minutes (3417 s) with
+every configuration SIGNOFF PASS, over the 50 minutes. Every bench took 1.4 to 2 times as long as
+in the run of commit 3918490 (ramps 28.9 to 29.6 minutes, taps 6.5 to 6.8, comparator runs 4.0 to
+4.4) with the same netlists; its offset, chain and tap figures equal those above. Memory, sampled
+every 15 s with `free`, peaked at 19,362 MiB; no run was killed.
 
 ## Files
 

@@ -75,7 +75,7 @@ ways, sf, fs, both temperature ends, 1.7 V) are run outside CI by `make crossing
 |---|---|---|---|---|---|---|
 | missing codes, bubbles, falls on the 128-cycle ramp | 0 each | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | transistors |
 | offset sigma, the offset bench's 30 samples (mV) | at most 4 | 2.80 | 2.86 | 2.62 | 2.97 | transistors |
-| offset sigma to plan with, from the offset budget (mV) | at most 4 | 3.17 | 3.22 | 3.06 | 3.30 | transistors |
+| offset sigma to plan with, from the offset budget (mV) | at most 4 | 3.17 | 3.21 | 3.05 | 3.30 | transistors |
 | chain gain A1 A2, worst of T_1, T_32, T_63 | at least 15 | 21.9 | 19.3 | 30.5 | 16.8 | transistors |
 | chain bandwidth (MHz) | at least 250, project row 275 | 352 | 295 | 318 | 400 | transistors |
 | ladder tap error at decisions 4 to 28 ns after a full-scale step (mV) | at most 3.9 | 0.23 | 0.22 | 0.21 | 0.29 | transistors |
@@ -147,7 +147,7 @@ value a mismatch sample, and split into its parts at each sample.
 | second stage, sigma2 / A1 | 1.73 | 1.37 | 1.45 | 1.14 | 1.59 |
 | comparator, sigma_c / (A1 A2) | 1.0 | 0.54 | 0.59 | 0.39 | 0.67 |
 | the whole path, these samples | 4.0 | 2.80 | 2.86 | 2.62 | 2.97 |
-| the whole path to plan with | 4.0 | 3.17 | 3.22 | 3.06 | 3.30 |
+| the whole path to plan with | 4.0 | 3.17 | 3.21 | 3.05 | 3.30 |
 
 The first four rows come from the offset bench's 30 samples. Their first-stage part, 2.20 to
 2.22 mV, lies below the drawn array's own sigma1 of 2.77 to 2.81 mV over the four corners on its
