@@ -468,10 +468,12 @@ That leaves 2.3 minutes under the 50 that CI may take here, so the comparator ro
 power-down benches must each be costed against it before they are built.
 
 `.ci/run` of commit 2c2ab0b, which changes documents only, passed in 57.0 minutes (3417 s) with
-every configuration SIGNOFF PASS, over the 50 minutes. Every bench took 1.4 to 2 times as long as
-in the run of commit 3918490 (ramps 28.9 to 29.6 minutes, taps 6.5 to 6.8, comparator runs 4.0 to
-4.4) with the same netlists; its offset, chain and tap figures equal those above. Memory, sampled
-every 15 s with `free`, peaked at 19,362 MiB; no run was killed.
+every configuration SIGNOFF PASS, over the 50 minutes. Each bench of `signoff/nesaf.toml` and
+`signoff/nesaf_sine.toml` took 1.4 to 2 times as long as in the run of commit 3918490 with the same
+netlists (ramps 28.9 to 29.6 minutes, sines 21.2 and 22.3, taps 6.5 to 6.8, comparator runs 4.0
+to 4.4); `signoff/pre2_array.toml` took the same 1.4 minutes. Its offset sigmas and their parts,
+chain bandwidths and tap errors equal those above. Memory, sampled every 15 s with `free`, peaked
+at 19,362 MiB; no run was killed.
 
 ## Files
 
